@@ -1,0 +1,34 @@
+CONFIG := signoff/leira.toml
+BENCH ?= converter
+CORNER ?= tt
+
+.PHONY: all run test bench rtl setup clean
+
+all: run
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s sequencer_cosim -o $@ $^
+
+run: setup rtl
+	signoff sim $(CONFIG) converter --corner tt
+
+bench: setup rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: setup rtl
+	python3 -m pytest -q tests
+	signoff run $(CONFIG)
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

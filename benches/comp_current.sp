@@ -1,0 +1,66 @@
+Leira comparator: supply current of comparator, hysteresis mirror and bias at code 11, both output states
+
+* supply, 0.5 ohm and 1 nF at the pin
+vsupply supply 0 {vdd}
+rsupply supply vin_decouple 0.5
+cdecouple vin_decouple 0 1n
+vmeter vin_decouple vin 0
+
+* bias mirror, reference leg on its own supply, output leg from the vin pin
+vbias_ref bias_ref 0 {vdd}
+iref bias_gate 0 5u
+xpref bias_gate bias_gate bias_ref bias_ref sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpout ibias_pin bias_gate vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* reference through 1 kohm, 5 pF at the pin
+vref_source vref_source 0 0.7
+rref vref_source vref 1k
+cref vref 0 5p
+
+* code 11, the largest hysteresis tail
+vhyst0 hyst0_source 0 {vdd}
+vhyst1 hyst1_source 0 {vdd}
+rhyst0 hyst0_source hyst0 1k
+rhyst1 hyst1_source hyst1 1k
+
+* 50 mV below the reference for 3 us (pump high), then 50 mV above for 3 us (pump low)
+vinm inm_source 0 pwl(0 0.65 3u 0.65 3.001u 0.75 6u 0.75)
+rinm inm_source inm 100
+
+* enabled bias, hysteresis mirror and comparator, with the wire loads of the top level
+ven bias_en_source 0 {vdd}
+rbias_en bias_en_source bias_en 1k
+xpd vin 0 bias_en ibias_pin ibias vbn pd pdb hold powerdown
+xmirror 0 ibias hyst0 hyst1 ith ibp vbn hyst_mirror
+xcomp vin 0 vref inm pump pumpb ibp ith pd pdb comparator
+cw_ibias ibias 0 10f
+cw_vbn vbn 0 15f
+cw_ith ith 0 10f
+cw_ibp ibp 0 10f
+cw_pd pd 0 15f
+cw_pdb pdb 0 15f
+cw_pump pump 0 8f
+cw_pumpb pumpb 0 3f
+
+* the clock gate is the load on pump, its clock held low and its enable high
+* it has its own supply, so that the meter reads the comparator, mirror and bias alone
+vgate_supply gate_supply 0 {vdd}
+xgate gate_supply 0 0 pump gate_supply gclk clock_gate
+cw_gclk gclk 0 6f
+
+.save v(pump) v(vin) i(vmeter)
+
+.options method=gear
+
+.control
+tran 1n 6u 0 10n
+let ivin = i(vmeter)
+let pump = v(pump)
+let vin = v(vin)
+set wr_singlescale
+set wr_vecnames
+* twelve digits, so that short steps next to breakpoints keep distinct times in the file
+set numdgt=12
+wrdata current.dat ivin pump vin
+.endc
+.end

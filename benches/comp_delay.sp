@@ -1,0 +1,128 @@
+Leira comparator: delay 10 mV beyond each trip, every code and both edges
+
+* supply, 0.5 ohm and 1 nF at the pin
+vsupply supply 0 {vdd}
+rsupply supply vin_decouple 0.5
+cdecouple vin_decouple 0 1n
+vmeter vin_decouple vin 0
+
+* bias mirror, reference leg on its own supply, output leg from the vin pin
+vbias_ref bias_ref 0 {vdd}
+iref bias_gate 0 5u
+xpref bias_gate bias_gate bias_ref bias_ref sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpout ibias_pin bias_gate vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* reference through 1 kohm, 5 pF at the pin
+vref_source vref_source 0 0.7
+rref vref_source vref 1k
+cref vref 0 5p
+
+* a ramp run finds the trips, and the control block hands them to a step run
+* the trips below are placeholders that the ramp run replaces
+.param seg=336u lag=100n ramp_delay=0 step_delay=1
+.param u0=0.702 l0=0.698 u1=0.704 l1=0.696 u2=0.706 l2=0.694 u3=0.708 l3=0.692
+
+* codes 00, 01, 10, 11 in turn, one segment each, switched 100 ns into it
+vhyst0 hyst0_source 0 pwl(0 0 {seg+lag} 0 {seg+lag+1n} {vdd} {2*seg+lag} {vdd} {2*seg+lag+1n} 0
++ {3*seg+lag} 0 {3*seg+lag+1n} {vdd})
+vhyst1 hyst1_source 0 pwl(0 0 {2*seg+lag} 0 {2*seg+lag+1n} {vdd})
+rhyst0 hyst0_source hyst0 1k
+rhyst1 hyst1_source hyst1 1k
+
+* ramp run: each code 8 us at 20 mV below the reference, then 0.25 mV/us up to 20 mV above and back
+* in the step run the delay holds this source at 0.68 V
+vramp ramp_source 0 pwl(0 0.68
++ 8u 0.68 168u 0.72 328u 0.68 344u 0.68 504u 0.72 664u 0.68
++ 680u 0.68 840u 0.72 1000u 0.68 1016u 0.68 1176u 0.72 1336u 0.68 1344u 0.68) td={ramp_delay}
+
+* step run, on top of the 0.68 V above, with 1 ns edges, for each code in its 1.7 us:
+* from 40 mV below the upper trip to 10 mV above it, from 40 mV above the lower trip to
+* 10 mV below it, then from 38 mV below the upper trip to 12 mV above it
+vstep inm_source ramp_source pwl(0 0
++ 1n {u0-0.04-0.68} 400n {u0-0.04-0.68} 401n {u0+0.01-0.68} 600n {u0+0.01-0.68}
++ 601n {l0+0.04-0.68} 1000n {l0+0.04-0.68} 1001n {l0-0.01-0.68} 1200n {l0-0.01-0.68}
++ 1201n {u0-0.038-0.68} 1500n {u0-0.038-0.68} 1501n {u0+0.012-0.68} 1700n {u0+0.012-0.68}
++ 1701n {u1-0.04-0.68} 2100n {u1-0.04-0.68} 2101n {u1+0.01-0.68} 2300n {u1+0.01-0.68}
++ 2301n {l1+0.04-0.68} 2700n {l1+0.04-0.68} 2701n {l1-0.01-0.68} 2900n {l1-0.01-0.68}
++ 2901n {u1-0.038-0.68} 3200n {u1-0.038-0.68} 3201n {u1+0.012-0.68} 3400n {u1+0.012-0.68}
++ 3401n {u2-0.04-0.68} 3800n {u2-0.04-0.68} 3801n {u2+0.01-0.68} 4000n {u2+0.01-0.68}
++ 4001n {l2+0.04-0.68} 4400n {l2+0.04-0.68} 4401n {l2-0.01-0.68} 4600n {l2-0.01-0.68}
++ 4601n {u2-0.038-0.68} 4900n {u2-0.038-0.68} 4901n {u2+0.012-0.68} 5100n {u2+0.012-0.68}
++ 5101n {u3-0.04-0.68} 5500n {u3-0.04-0.68} 5501n {u3+0.01-0.68} 5700n {u3+0.01-0.68}
++ 5701n {l3+0.04-0.68} 6100n {l3+0.04-0.68} 6101n {l3-0.01-0.68} 6300n {l3-0.01-0.68}
++ 6301n {u3-0.038-0.68} 6600n {u3-0.038-0.68} 6601n {u3+0.012-0.68} 6800n {u3+0.012-0.68}) td={step_delay}
+rinm inm_source inm 100
+
+* enabled bias, hysteresis mirror and comparator, with the wire loads of the top level
+ven bias_en_source 0 {vdd}
+rbias_en bias_en_source bias_en 1k
+xpd vin 0 bias_en ibias_pin ibias vbn pd pdb hold powerdown
+xmirror 0 ibias hyst0 hyst1 ith ibp vbn hyst_mirror
+xcomp vin 0 vref inm pump pumpb ibp ith pd pdb comparator
+cw_ibias ibias 0 10f
+cw_vbn vbn 0 15f
+cw_ith ith 0 10f
+cw_ibp ibp 0 10f
+cw_pd pd 0 15f
+cw_pdb pdb 0 15f
+cw_pump pump 0 8f
+cw_pumpb pumpb 0 3f
+
+* the clock gate is the load on pump, its clock held low and its enable high
+xgate vin 0 0 pump vin gclk clock_gate
+cw_gclk gclk 0 6f
+
+.save v(inm) v(vref) v(pump) v(vin) v(hyst0) v(hyst1)
+
+* gear integration, because trapezoidal steps ring at the trips of a slow ramp
+.options method=gear
+
+.control
+set wr_singlescale
+set wr_vecnames
+* twelve digits, so that short steps next to breakpoints keep distinct times in the file
+set numdgt=12
+
+* ramp run
+tran 10n 1344u 0 200n
+let inm = v(inm)
+let vref = v(vref)
+let pump = v(pump)
+let vin = v(vin)
+let hyst0 = v(hyst0)
+let hyst1 = v(hyst1)
+wrdata delay_ramp.dat inm vref pump vin hyst0 hyst1
+
+* trips, where pump crosses half the supply, one pair for each code in turn
+let half = vin[0] / 2
+meas tran upper0 find v(inm) when v(pump)=$&half fall=1
+meas tran lower0 find v(inm) when v(pump)=$&half rise=1
+meas tran upper1 find v(inm) when v(pump)=$&half fall=2
+meas tran lower1 find v(inm) when v(pump)=$&half rise=2
+meas tran upper2 find v(inm) when v(pump)=$&half fall=3
+meas tran lower2 find v(inm) when v(pump)=$&half rise=3
+meas tran upper3 find v(inm) when v(pump)=$&half fall=4
+meas tran lower3 find v(inm) when v(pump)=$&half rise=4
+alterparam u0 = $&upper0
+alterparam l0 = $&lower0
+alterparam u1 = $&upper1
+alterparam l1 = $&lower1
+alterparam u2 = $&upper2
+alterparam l2 = $&lower2
+alterparam u3 = $&upper3
+alterparam l3 = $&lower3
+alterparam seg = 1.7u
+alterparam ramp_delay = 1
+alterparam step_delay = 0
+reset
+
+* step run
+tran 10p 6.8u 0 0.5n
+let inm = v(inm)
+let pump = v(pump)
+let vin = v(vin)
+let hyst0 = v(hyst0)
+let hyst1 = v(hyst1)
+wrdata delay_step.dat inm pump vin hyst0 hyst1
+.endc
+.end

@@ -1,0 +1,71 @@
+.subckt leira_logic VIN VSS CLK EN PUMP CLKG BIAS_EN CLKEN READY
+
+* clock enters only while enabled
+xclkand CLK EN VSS VSS VIN VIN CLKG sky130_fd_sc_hd__and2_2
+cw_clkg CLKG VSS 8f
+
+* sequencer clock stops once the rail is up
+xreadyinv READY VSS VSS VIN VIN READY_N sky130_fd_sc_hd__inv_1
+xseqgate CLKG READY_N VSS VSS VIN VIN CLKS sky130_fd_sc_hd__dlclkp_1
+cw_ready_n READY_N VSS 2f
+cw_clks CLKS VSS 4f
+
+* sequencer in icarus
+* bridges and logic get 1 ps delays because the xspice default of 1 ns would skew the logic against the analog edges
+.model seq_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
+.model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
+.model seq_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=1p
+aseq_in [CLKS EN PUMP] [clks_d en_d pump_d] seq_adc
+aseq [clks_d en_d pump_d] [bias_en_d clken_d ready_d] seq_vlog
+aseq_out [bias_en_d clken_d ready_d] [bias_en_s clken_s ready_s] seq_dac
+
+* output buffers give the analog blocks real edges
+xbufbias bias_en_s VSS VSS VIN VIN BIAS_EN sky130_fd_sc_hd__buf_2
+xbufclken clken_s VSS VSS VIN VIN CLKEN sky130_fd_sc_hd__buf_2
+xbufready ready_s VSS VSS VIN VIN READY sky130_fd_sc_hd__buf_4
+cw_bias_en BIAS_EN VSS 6f
+cw_clken CLKEN VSS 6f
+cw_ready READY VSS 4f
+.ends leira_logic
+
+.subckt leira VIN VSS VOUT VREF IBIAS CLK EN HYST0 HYST1 READY
+
+xlogic VIN VSS CLK EN PUMP CLKG BIAS_EN CLKEN READY leira_logic
+
+* bias and control
+xpd VIN VSS BIAS_EN IBIAS IBIAS_INT VBN PD PDB HOLD powerdown
+xhyst VSS IBIAS_INT HYST0 HYST1 ITH IBP VBN hyst_mirror
+xcmp VIN VSS VREF VOUT PUMP PUMPB IBP ITH PD PDB comparator
+cw_ibias_int IBIAS_INT VSS 10f
+cw_vbn VBN VSS 15f
+cw_ith ITH VSS 10f
+cw_ibp IBP VSS 10f
+cw_pd PD VSS 15f
+cw_pdb PDB VSS 15f
+cw_pump PUMP VSS 8f
+cw_pumpb PUMPB VSS 3f
+
+* clock path
+xcg VIN VSS CLKG PUMP CLKEN GCLK clock_gate
+xnov VIN VSS GCLK HOLD PH1 PH2 nonoverlap
+xdrv VIN VSS PH1 PH2 G1 G2 G3 G4 drivers
+cw_gclk GCLK VSS 6f
+cw_hold HOLD VSS 10f
+cw_ph1 PH1 VSS 10f
+cw_ph2 PH2 VSS 10f
+
+* gate wires run the length of the switch array
+cw_g1 G1 VSS 60f
+cw_g2 G2 VSS 60f
+cw_g3 G3 VSS 60f
+cw_g4 G4 VSS 60f
+
+* power stage and flying capacitor
+xstage VIN VSS VOUT CT CB G1 G2 G3 G4 power_stage
+xfly CT CB flying_cap
+cw_ct CT VSS 40f
+cw_cb CB VSS 40f
+
+* metal3 bottom plate of the mim array to substrate, 12.4 aF/um2 over 50000 um2
+cplate_cb CB VSS 0.62p
+.ends leira

@@ -1,0 +1,23 @@
+.subckt power_stage VIN VSS VOUT CT CB G1 G2 G3 G4
+
+* each switch is sized for about 18 ohm at 1 mA at ss_cold (1.62 V, -40 C) against 20 ohm
+* fingers stay at 7 um or more because ngspice bins by the total width but evaluates the bin at the finger width
+* every net here is a port, so the gate wires, ct, cb and the mim bottom plate are loaded in the top level
+
+* s1, series phase, vin to ct
+* 0.18 um because the 0.15 um pfet bin leaks about 100 nA/um at ff_hot, which would be 27 uA here in power-down
+xs1 CT G1 VIN VIN sky130_fd_pr__pfet_01v8 w=270 l=0.18 nf=30 ad=78.3 as=78.3 pd=557.4 ps=557.4
+
+* s2, parallel phase, ct to vout
+* low threshold because its gate drive is only vin less vout, body on vout in an isolated p-well
+xs2 CT G2 VOUT VOUT sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7
+
+* s3, series phase, cb to vout
+* low threshold for the same weak drive, and half again as wide as s2 because its body sits on vss, 0.7 V below its source
+xs3 CB G3 VOUT VSS sky130_fd_pr__nfet_01v8_lvt w=186 l=0.15 nf=24 ad=53.94 as=53.94 pd=385.92 ps=385.92
+
+* s4, parallel phase, cb to vss
+* full gate drive, a little wider than 18 ohm needs because s4 alone gets worse when hot
+xs4 CB G4 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
+
+.ends power_stage

@@ -1,0 +1,232 @@
+"""Figures of the comparator benches, from the data files that their decks write."""
+
+import os
+
+import numpy as np
+
+from meas import wave
+
+CODES = ("00", "01", "10", "11")
+
+
+def code_runs(w):
+    """Index ranges (start, stop) of each stretch of constant hysteresis code, with the code.
+
+    Samples taken while either code input is between 10% and 90% of VIN belong to no stretch,
+    so that two inputs switching together never make a short stretch of a third code.
+    """
+    vin = w["vin"]
+    settled = (np.abs(w["hyst0"] - vin / 2) > 0.4 * vin) & (np.abs(w["hyst1"] - vin / 2) > 0.4 * vin)
+    codes = (w["hyst0"] > vin / 2).astype(int) + 2 * (w["hyst1"] > vin / 2).astype(int)
+    codes[~settled] = -1
+    edges = np.flatnonzero(np.diff(codes)) + 1
+    starts = np.concatenate(([0], edges))
+    stops = np.concatenate((edges, [len(codes)]))
+    return [(int(start), int(stop), int(codes[start])) for start, stop in zip(starts, stops) if codes[start] >= 0]
+
+
+def pump_edges(time, pump, vin, edge):
+    return wave.crossings(time, pump - vin / 2, 0.0, edge)
+
+
+def trips(w):
+    """Upper and lower trip of every code on a ramp, as INM levels in volts, with VREF at each.
+
+    The upper trip is where PUMP falls while INM rises, the lower one where PUMP rises again.
+    """
+    w.need("inm", "vref", "pump", "vin", "hyst0", "hyst1")
+    found = {}
+    for start, stop, code in code_runs(w):
+        if stop - start < 2:
+            continue
+        name = CODES[code]
+        if name in found:
+            raise wave.MeasureError(f"{w.path}: code {name} appears twice")
+        time = w.time[start:stop]
+        inm = w["inm"][start:stop]
+        vref = w["vref"][start:stop]
+        falls = pump_edges(time, w["pump"][start:stop], w["vin"][start:stop], "fall")
+        rises = pump_edges(time, w["pump"][start:stop], w["vin"][start:stop], "rise")
+        if len(falls) != 1 or len(rises) != 1:
+            raise wave.MeasureError(
+                f"{w.path}: code {name} has {len(falls)} falling and {len(rises)} rising PUMP edges, "
+                "expected one of each")
+        upper, lower = falls[0], rises[0]
+        found[name] = {
+            "upper": float(np.interp(upper, time, inm)),
+            "lower": float(np.interp(lower, time, inm)),
+            "vref_upper": float(np.interp(upper, time, vref)),
+            "vref_lower": float(np.interp(lower, time, vref)),
+        }
+    return found
+
+
+def relative_mv(trip):
+    """Upper and lower trip less VREF, in mV."""
+    return (1e3 * (trip["upper"] - trip["vref_upper"]), 1e3 * (trip["lower"] - trip["vref_lower"]))
+
+
+def all_codes(found, path):
+    missing = [name for name in CODES if name not in found]
+    if missing:
+        raise wave.MeasureError(f"{path}: no trips for code {', '.join(missing)}")
+
+
+def hysteresis_figures(found):
+    """Hysteresis of each code, monotonic flag and the centre furthest from VREF, all in mV."""
+    widths = {}
+    centres = []
+    for name in CODES:
+        upper, lower = relative_mv(found[name])
+        widths[name] = upper - lower
+        centres.append((upper + lower) / 2)
+    steps = [widths[CODES[index + 1]] > widths[CODES[index]] for index in range(len(CODES) - 1)]
+    centre = max(centres, key=abs)
+    return widths, int(all(steps)), centre
+
+
+def hyst():
+    path = os.path.join(wave.run_dir(), "hyst.dat")
+    found = trips(wave.read(path))
+    all_codes(found, path)
+    widths, monotonic, centre = hysteresis_figures(found)
+    for name in CODES:
+        wave.emit(f"hyst{name}_mv", widths[name])
+    wave.emit("monotonic", monotonic)
+    wave.emit("centre_mv", centre)
+    for name in CODES:
+        upper, lower = relative_mv(found[name])
+        wave.emit(f"upper{name}_mv", upper)
+        wave.emit(f"lower{name}_mv", lower)
+
+
+def first_after(times, moment):
+    later = times[times >= moment]
+    return float(later[0]) if len(later) else None
+
+
+def step_delays(w, found):
+    """Delays of the step bench for each code, in seconds.
+
+    Within a code, INM rises through the upper trip to 10 mV beyond it (PUMP falls), falls
+    through the lower trip to 10 mV beyond it (PUMP rises), and rises through the upper trip
+    again to 12 mV beyond it. Later crossings, on the way to the next code, are not steps.
+    """
+    w.need("inm", "pump", "vin", "hyst0", "hyst1")
+    delays = {}
+    for start, stop, code in code_runs(w):
+        if stop - start < 2:
+            continue
+        name = CODES[code]
+        if name not in found:
+            raise wave.MeasureError(f"{w.path}: code {name} has steps but no trips")
+        time = w.time[start:stop]
+        inm = w["inm"][start:stop]
+        pump = w["pump"][start:stop]
+        vin = w["vin"][start:stop]
+        up_steps = wave.crossings(time, inm, found[name]["upper"], "rise")
+        down_steps = wave.crossings(time, inm, found[name]["lower"], "fall")
+        if len(up_steps) < 2 or len(down_steps) < 1:
+            raise wave.MeasureError(
+                f"{w.path}: code {name} crosses its upper trip {len(up_steps)} times and its lower "
+                f"trip {len(down_steps)} times, expected 2 and at least 1")
+        falls = pump_edges(time, pump, vin, "fall")
+        rises = pump_edges(time, pump, vin, "rise")
+        answers = {}
+        for key, moment, edges in (("rise", down_steps[0], rises), ("fall", up_steps[0], falls),
+                                   ("fall12", up_steps[1], falls)):
+            edge = first_after(edges, moment)
+            if edge is None:
+                raise wave.MeasureError(f"{w.path}: code {name}, PUMP never answers the {key} step")
+            answers[key] = edge - moment
+        delays[name] = answers
+    return delays
+
+
+def delay():
+    folder = wave.run_dir()
+    ramp_path = os.path.join(folder, "delay_ramp.dat")
+    found = trips(wave.read(ramp_path))
+    all_codes(found, ramp_path)
+    step_path = os.path.join(folder, "delay_step.dat")
+    delays = step_delays(wave.read(step_path), found)
+    all_codes(delays, step_path)
+    worst = max(max(delays[name]["rise"], delays[name]["fall"]) for name in CODES)
+    worst12 = max(delays[name]["fall12"] for name in CODES)
+    wave.emit("delay_ns", 1e9 * worst)
+    wave.emit("upper12_ns", 1e9 * worst12)
+    for name in CODES:
+        wave.emit(f"rise{name}_ns", 1e9 * delays[name]["rise"])
+        wave.emit(f"fall{name}_ns", 1e9 * delays[name]["fall"])
+
+
+def offset():
+    path = os.path.join(wave.run_dir(), "offset.dat")
+    found = trips(wave.read(path))
+    if list(found) != ["01"]:
+        raise wave.MeasureError(f"{path}: expected trips of code 01 alone, found {', '.join(found) or 'none'}")
+    upper, lower = relative_mv(found["01"])
+    wave.emit("offset_mv", (upper + lower) / 2)
+    wave.emit("upper01_mv", upper)
+    wave.emit("lower01_mv", lower)
+
+
+def headroom(inp, current, start=0.35, share=0.1):
+    """Highest INP level, going up from start, at which the current stays within share of its value at start."""
+    # the pin lags and kicks a little, so only new highs of INP are taken as sweep points
+    highs = np.maximum.accumulate(inp)
+    keep = np.concatenate(([True], inp[1:] > highs[:-1]))
+    inp, current = inp[keep], current[keep]
+    if len(inp) < 2:
+        raise wave.MeasureError("INP does not rise through the sweep")
+    if not inp[0] <= start < inp[-1]:
+        raise wave.MeasureError(f"the sweep {inp[0]:g} .. {inp[-1]:g} V does not hold {start:g} V")
+    reference = float(np.interp(start, inp, current))
+    if reference <= 0:
+        raise wave.MeasureError(f"supply current at {start:g} V is {reference:g} A")
+    error = np.abs(current / reference - 1) - share
+    after = np.flatnonzero((inp > start) & (error > 0))
+    if not len(after):
+        return float(inp[-1]), reference
+    bad = after[0]
+    good = bad - 1
+    if inp[good] < start:
+        return start, reference
+    level = inp[good] + (inp[bad] - inp[good]) * (0 - error[good]) / (error[bad] - error[good])
+    return float(level), reference
+
+
+def icmr():
+    w = wave.read(os.path.join(wave.run_dir(), "icmr.dat"))
+    w.need("inp", "ivin")
+    level, reference = headroom(w["inp"], w["ivin"])
+    wave.emit("vcm_max_v", level)
+    wave.emit("i_at_035_ua", 1e6 * reference)
+
+
+def settled_mean(time, values, start, stop):
+    """Mean over the settled part of an interval: its second half, less the last tenth."""
+    span = stop - start
+    keep = (time >= start + 0.5 * span) & (time <= stop - 0.1 * span)
+    if np.count_nonzero(keep) < 2:
+        raise wave.MeasureError(f"fewer than two points between {start:g} and {stop:g} s")
+    return wave.mean(time[keep], values[keep])
+
+
+def current():
+    w = wave.read(os.path.join(wave.run_dir(), "current.dat"))
+    w.need("ivin", "pump", "vin")
+    edges = pump_edges(w.time, w["pump"], w["vin"], "both")
+    if len(edges) != 1:
+        raise wave.MeasureError(f"{w.path}: PUMP switches {len(edges)} times, expected once")
+    first = settled_mean(w.time, w["ivin"], w.time[0], edges[0])
+    second = settled_mean(w.time, w["ivin"], edges[0], w.time[-1])
+    high, low = (first, second) if w["pump"][0] > w["vin"][0] / 2 else (second, first)
+    wave.emit("i_ua", 1e6 * max(high, low))
+    wave.emit("i_high_ua", 1e6 * high)
+    wave.emit("i_low_ua", 1e6 * low)
+
+
+if __name__ == "__main__":
+    raise SystemExit(wave.main({"hyst": hyst, "delay": delay, "offset": offset, "icmr": icmr,
+                                "current": current}))
