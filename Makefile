@@ -2,7 +2,7 @@ CONFIG := signoff/leira.toml
 BENCH ?= converter
 CORNER ?= tt
 
-.PHONY: all run test bench rtl setup clean
+.PHONY: all run test bench rtl setup clean plots
 
 all: run
 
@@ -32,3 +32,7 @@ test: setup rtl
 
 clean:
 	rm -rf build spec
+
+plots: run
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 doc/plots/converter_waves.py build/signoff/leira.sim.converter/spec/converter/tt/converter.dat doc/img/converter_tt.png --title "converter at tt, schematic"
