@@ -1,4 +1,4 @@
-Leira comparator: delay 10 mV beyond each trip, every code and both edges
+Leira comparator: delay 10 mV beyond each trip and on the loop's ramps through both trips, every code
 
 * supply, 0.5 ohm and 1 nF at the pin
 vsupply supply 0 {vdd}
@@ -35,22 +35,33 @@ vramp ramp_source 0 pwl(0 0.68
 + 8u 0.68 168u 0.72 328u 0.68 344u 0.68 504u 0.72 664u 0.68
 + 680u 0.68 840u 0.72 1000u 0.68 1016u 0.68 1176u 0.72 1336u 0.68 1344u 0.68) td={ramp_delay}
 
-* step run, on top of the 0.68 V above, with 1 ns edges, for each code in its 1.7 us:
+* step run, on top of the 0.68 V above, with 1 ns edges, for each code in its 2.4 us:
 * from 40 mV below the upper trip to 10 mV above it, from 40 mV above the lower trip to
 * 10 mV below it, then from 38 mV below the upper trip to 12 mV above it
+* then the loop's ramps: down at 0.5 mV/ns from there to 20 mV below the lower trip,
+* and after 200 ns up at 1.3 mV/ns to 20 mV above the upper trip
+.param rate_lower=0.5e6 rate_upper=1.3e6
 vstep inm_source ramp_source pwl(0 0
 + 1n {u0-0.04-0.68} 400n {u0-0.04-0.68} 401n {u0+0.01-0.68} 600n {u0+0.01-0.68}
 + 601n {l0+0.04-0.68} 1000n {l0+0.04-0.68} 1001n {l0-0.01-0.68} 1200n {l0-0.01-0.68}
 + 1201n {u0-0.038-0.68} 1500n {u0-0.038-0.68} 1501n {u0+0.012-0.68} 1700n {u0+0.012-0.68}
-+ 1701n {u1-0.04-0.68} 2100n {u1-0.04-0.68} 2101n {u1+0.01-0.68} 2300n {u1+0.01-0.68}
-+ 2301n {l1+0.04-0.68} 2700n {l1+0.04-0.68} 2701n {l1-0.01-0.68} 2900n {l1-0.01-0.68}
-+ 2901n {u1-0.038-0.68} 3200n {u1-0.038-0.68} 3201n {u1+0.012-0.68} 3400n {u1+0.012-0.68}
-+ 3401n {u2-0.04-0.68} 3800n {u2-0.04-0.68} 3801n {u2+0.01-0.68} 4000n {u2+0.01-0.68}
-+ 4001n {l2+0.04-0.68} 4400n {l2+0.04-0.68} 4401n {l2-0.01-0.68} 4600n {l2-0.01-0.68}
-+ 4601n {u2-0.038-0.68} 4900n {u2-0.038-0.68} 4901n {u2+0.012-0.68} 5100n {u2+0.012-0.68}
-+ 5101n {u3-0.04-0.68} 5500n {u3-0.04-0.68} 5501n {u3+0.01-0.68} 5700n {u3+0.01-0.68}
-+ 5701n {l3+0.04-0.68} 6100n {l3+0.04-0.68} 6101n {l3-0.01-0.68} 6300n {l3-0.01-0.68}
-+ 6301n {u3-0.038-0.68} 6600n {u3-0.038-0.68} 6601n {u3+0.012-0.68} 6800n {u3+0.012-0.68}) td={step_delay}
++ {1.7e-06+(u0-l0+0.032)/rate_lower} {l0-0.02-0.68} 2000n {l0-0.02-0.68}
++ {2e-06+(u0-l0+0.04)/rate_upper} {u0+0.02-0.68} 2400n {u0+0.02-0.68}
++ 2401n {u1-0.04-0.68} 2800n {u1-0.04-0.68} 2801n {u1+0.01-0.68} 3000n {u1+0.01-0.68}
++ 3001n {l1+0.04-0.68} 3400n {l1+0.04-0.68} 3401n {l1-0.01-0.68} 3600n {l1-0.01-0.68}
++ 3601n {u1-0.038-0.68} 3900n {u1-0.038-0.68} 3901n {u1+0.012-0.68} 4100n {u1+0.012-0.68}
++ {4.1e-06+(u1-l1+0.032)/rate_lower} {l1-0.02-0.68} 4400n {l1-0.02-0.68}
++ {4.4e-06+(u1-l1+0.04)/rate_upper} {u1+0.02-0.68} 4800n {u1+0.02-0.68}
++ 4801n {u2-0.04-0.68} 5200n {u2-0.04-0.68} 5201n {u2+0.01-0.68} 5400n {u2+0.01-0.68}
++ 5401n {l2+0.04-0.68} 5800n {l2+0.04-0.68} 5801n {l2-0.01-0.68} 6000n {l2-0.01-0.68}
++ 6001n {u2-0.038-0.68} 6300n {u2-0.038-0.68} 6301n {u2+0.012-0.68} 6500n {u2+0.012-0.68}
++ {6.5e-06+(u2-l2+0.032)/rate_lower} {l2-0.02-0.68} 6800n {l2-0.02-0.68}
++ {6.8e-06+(u2-l2+0.04)/rate_upper} {u2+0.02-0.68} 7200n {u2+0.02-0.68}
++ 7201n {u3-0.04-0.68} 7600n {u3-0.04-0.68} 7601n {u3+0.01-0.68} 7800n {u3+0.01-0.68}
++ 7801n {l3+0.04-0.68} 8200n {l3+0.04-0.68} 8201n {l3-0.01-0.68} 8400n {l3-0.01-0.68}
++ 8401n {u3-0.038-0.68} 8700n {u3-0.038-0.68} 8701n {u3+0.012-0.68} 8900n {u3+0.012-0.68}
++ {8.9e-06+(u3-l3+0.032)/rate_lower} {l3-0.02-0.68} 9200n {l3-0.02-0.68}
++ {9.2e-06+(u3-l3+0.04)/rate_upper} {u3+0.02-0.68} 9600n {u3+0.02-0.68}) td={step_delay}
 rinm inm_source inm 100
 
 * enabled bias, hysteresis mirror and comparator, with the wire loads of the top level
@@ -111,13 +122,13 @@ alterparam u2 = $&upper2
 alterparam l2 = $&lower2
 alterparam u3 = $&upper3
 alterparam l3 = $&lower3
-alterparam seg = 1.7u
+alterparam seg = 2.4u
 alterparam ramp_delay = 1
 alterparam step_delay = 0
 reset
 
 * step run
-tran 10p 6.8u 0 0.5n
+tran 10p 9.6u 0 0.5n
 let inm = v(inm)
 let pump = v(pump)
 let vin = v(vin)

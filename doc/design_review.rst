@@ -20,7 +20,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R2
      - With a fixed bench bias the first stage alone takes about 10 ns at ss_cold and at ff_hot.
      - blocks delay
-     - The first-stage output is clamped to about ±0.1 V around the second stage's threshold, and the tail was raised to 20 uA with a 10 uA second stage.
+     - The first-stage output is clamped near the second stage's threshold, so it swings a few hundred mV and not rail to rail, and the tail was raised to 30 uA with a 10 uA second stage (49.5 uA in all at code 11, against 60 uA).
      - comp_delay at every corner: @R2@
    * - R3
      - An upper-trip crossing late in the parallel phase lets a second pump cycle through, and the ripple grows to 77 to 87 mV at ff_hot.

@@ -100,8 +100,8 @@ def hyst():
         wave.emit(f"lower{name}_mv", lower)
 
 
-def first_after(times, moment):
-    later = times[times >= moment]
+def first_after(times, moment, before=np.inf):
+    later = times[(times >= moment) & (times < before)]
     return float(later[0]) if len(later) else None
 
 
@@ -110,7 +110,9 @@ def step_delays(w, found):
 
     Within a code, INM rises through the upper trip to 10 mV beyond it (PUMP falls), falls
     through the lower trip to 10 mV beyond it (PUMP rises), and rises through the upper trip
-    again to 12 mV beyond it. Later crossings, on the way to the next code, are not steps.
+    again to 12 mV beyond it. It then ramps down through the lower trip at 0.5 mV/ns (PUMP
+    rises) and up through the upper trip at 1.3 mV/ns (PUMP falls). Each answer must come
+    before the next crossing. Later crossings, on the way to the next code, are not measured.
     """
     w.need("inm", "pump", "vin", "hyst0", "hyst1")
     delays = {}
@@ -124,18 +126,21 @@ def step_delays(w, found):
         inm = w["inm"][start:stop]
         pump = w["pump"][start:stop]
         vin = w["vin"][start:stop]
-        up_steps = wave.crossings(time, inm, found[name]["upper"], "rise")
-        down_steps = wave.crossings(time, inm, found[name]["lower"], "fall")
-        if len(up_steps) < 2 or len(down_steps) < 1:
+        up = wave.crossings(time, inm, found[name]["upper"], "rise")
+        down = wave.crossings(time, inm, found[name]["lower"], "fall")
+        if len(up) < 3 or len(down) < 2:
             raise wave.MeasureError(
-                f"{w.path}: code {name} crosses its upper trip {len(up_steps)} times and its lower "
-                f"trip {len(down_steps)} times, expected 2 and at least 1")
+                f"{w.path}: code {name} crosses its upper trip {len(up)} times and its lower "
+                f"trip {len(down)} times, expected at least 3 and 2")
         falls = pump_edges(time, pump, vin, "fall")
         rises = pump_edges(time, pump, vin, "rise")
+        after = down[2] if len(down) > 2 else np.inf
+        events = (("fall", up[0], falls, down[0]), ("rise", down[0], rises, up[1]),
+                  ("fall12", up[1], falls, down[1]), ("ramp_lower", down[1], rises, up[2]),
+                  ("ramp_upper", up[2], falls, after))
         answers = {}
-        for key, moment, edges in (("rise", down_steps[0], rises), ("fall", up_steps[0], falls),
-                                   ("fall12", up_steps[1], falls)):
-            edge = first_after(edges, moment)
+        for key, moment, edges, before in events:
+            edge = first_after(edges, moment, before)
             if edge is None:
                 raise wave.MeasureError(f"{w.path}: code {name}, PUMP never answers the {key} step")
             answers[key] = edge - moment
@@ -155,9 +160,14 @@ def delay():
     worst12 = max(delays[name]["fall12"] for name in CODES)
     wave.emit("delay_ns", 1e9 * worst)
     wave.emit("upper12_ns", 1e9 * worst12)
+    wave.emit("ramp_upper_ns", 1e9 * max(delays[name]["ramp_upper"] for name in CODES))
+    wave.emit("ramp_lower_ns", 1e9 * max(delays[name]["ramp_lower"] for name in CODES))
     for name in CODES:
         wave.emit(f"rise{name}_ns", 1e9 * delays[name]["rise"])
         wave.emit(f"fall{name}_ns", 1e9 * delays[name]["fall"])
+    for name in CODES:
+        wave.emit(f"ramp_upper{name}_ns", 1e9 * delays[name]["ramp_upper"])
+        wave.emit(f"ramp_lower{name}_ns", 1e9 * delays[name]["ramp_lower"])
 
 
 def offset():

@@ -128,25 +128,34 @@ def test_chattering_edge_fails(tmp_path, monkeypatch):
 
 
 def step_segment(start, code, upper, lower, delays):
-    """One code of the step run, with PUMP answering each step after the given delay.
+    """One code of the step run, with PUMP answering each step and ramp after the given delay.
 
-    delays: rise (INM through the lower trip), fall (10 mV past the upper), fall12 (12 mV past it).
+    delays: rise (INM through the lower trip), fall (10 mV past the upper), fall12 (12 mV past it),
+    ramp_lower (down through the lower trip at 0.5 mV/ns), ramp_upper (up through the upper at 1.3 mV/ns).
     The segment ends with the move towards the next code, which crosses the lower trip again.
     """
-    time = start + np.arange(0, 1800 * NS, 0.1 * NS)
-    levels = [(400, upper + 0.01), (600, lower + 0.04), (1000, lower - 0.01), (1200, upper - 0.038),
-              (1500, upper + 0.012), (1700, VREF - 0.045)]
+    time = start + np.arange(0, 2500 * NS, 0.1 * NS)
+    down_ramp = (upper + 0.012 - (lower - 0.02)) / 0.5e6
+    up_ramp = (upper + 0.02 - (lower - 0.02)) / 1.3e6
     points = [(start, upper - 0.04)]
-    for moment, level in levels:
+    for moment, level in [(400, upper + 0.01), (600, lower + 0.04), (1000, lower - 0.01), (1200, upper - 0.038),
+                          (1500, upper + 0.012)]:
         points += [(start + moment * NS, points[-1][1]), (start + (moment + 1) * NS, level)]
-    points.append((start + 1800 * NS, points[-1][1]))
+    points += [(start + 1700 * NS, upper + 0.012), (start + 1700 * NS + down_ramp, lower - 0.02),
+               (start + 2000 * NS, lower - 0.02), (start + 2000 * NS + up_ramp, upper + 0.02),
+               (start + 2400 * NS, upper + 0.02), (start + 2401 * NS, VREF - 0.045), (start + 2500 * NS, VREF - 0.045)]
     inm = np.interp(time, *zip(*points))
     # INM passes each trip 0.8 ns (0.76 ns for the 12 mV step) into its 1 ns edge
+    lower_crossing = start + 1700 * NS + (upper + 0.012 - lower) / 0.5e6
+    upper_crossing = start + 2000 * NS + (upper - (lower - 0.02)) / 1.3e6
     moments = [(start + 400.8 * NS + delays["fall"], 0.0), (start + 1000.8 * NS + delays["rise"], VIN),
-               (start + 1500.76 * NS + delays["fall12"], 0.0), (start + 1704 * NS, VIN)]
+               (start + 1500.76 * NS + delays["fall12"], 0.0), (lower_crossing + delays["ramp_lower"], VIN),
+               (upper_crossing + delays["ramp_upper"], 0.0), (start + 2404 * NS, VIN)]
     pump = np.full_like(time, VIN)
     level = VIN
     for moment, after in moments:
+        if np.isnan(moment):
+            continue
         pump = np.where(time >= moment - 0.5 * NS, edge(time, moment, level, after, 0.5 * NS), pump)
         level = after
     bit0, bit1 = CODE_BITS[code]
@@ -159,14 +168,15 @@ def delay_case(folder, delays):
     segments = []
     for index, code in enumerate(("00", "01", "10", "11")):
         upper, lower = TRIPS[code]
-        segments.append(step_segment(index * 1800 * NS, code, VREF + upper / 1e3, VREF + lower / 1e3,
+        segments.append(step_segment(index * 2500 * NS, code, VREF + upper / 1e3, VREF + lower / 1e3,
                                      delays[code]))
     columns = join(segments, ["time", "inm", "pump", "vin", "hyst0", "hyst1"])
     write(folder, "delay_step.dat", columns)
 
 
-def uniform(rise, fall, fall12):
-    return {code: {"rise": rise * NS, "fall": fall * NS, "fall12": fall12 * NS} for code in CODE_BITS}
+def uniform(rise, fall, fall12, ramp_lower=6.0, ramp_upper=2.5):
+    return {code: {"rise": rise * NS, "fall": fall * NS, "fall12": fall12 * NS, "ramp_lower": ramp_lower * NS,
+                   "ramp_upper": ramp_upper * NS} for code in CODE_BITS}
 
 
 def test_delay_known_answer(tmp_path, monkeypatch, capsys):
@@ -176,6 +186,10 @@ def test_delay_known_answer(tmp_path, monkeypatch, capsys):
     assert figures["upper12_ns"] == pytest.approx(3.5, abs=0.01)
     assert figures["rise01_ns"] == pytest.approx(3.0, abs=0.01)
     assert figures["fall11_ns"] == pytest.approx(4.0, abs=0.01)
+    assert figures["ramp_upper_ns"] == pytest.approx(2.5, abs=0.01)
+    assert figures["ramp_lower_ns"] == pytest.approx(6.0, abs=0.01)
+    assert figures["ramp_upper10_ns"] == pytest.approx(2.5, abs=0.01)
+    assert figures["ramp_lower00_ns"] == pytest.approx(6.0, abs=0.01)
 
 
 @pytest.mark.parametrize("code, edge_name, worst", [("00", "rise", 7.0), ("11", "fall", 6.5), ("10", "rise", 5.5)])
@@ -196,6 +210,20 @@ def test_upper12_takes_worst_code(tmp_path, monkeypatch, capsys, code):
     assert figures["delay_ns"] == pytest.approx(4.0, abs=0.01)
 
 
+@pytest.mark.parametrize("code, name, worst, other", [("00", "ramp_upper", 4.2, "ramp_lower"),
+                                                      ("11", "ramp_upper", 4.2, "ramp_lower"),
+                                                      ("00", "ramp_lower", 9.1, "ramp_upper"),
+                                                      ("11", "ramp_lower", 9.1, "ramp_upper")])
+def test_ramp_takes_worst_code(tmp_path, monkeypatch, capsys, code, name, worst, other):
+    delays = uniform(3.0, 4.0, 3.5, ramp_lower=6.0, ramp_upper=2.5)
+    delays[code] = dict(delays[code], **{name: worst * NS})
+    delay_case(tmp_path, delays)
+    figures = run(comparator.delay, tmp_path, monkeypatch, capsys)
+    assert figures[f"{name}_ns"] == pytest.approx(worst, abs=0.01)
+    assert figures[f"{other}_ns"] == pytest.approx({"ramp_lower": 6.0, "ramp_upper": 2.5}[other], abs=0.01)
+    assert figures["delay_ns"] == pytest.approx(4.0, abs=0.01)
+
+
 def test_delay_without_answer_fails(tmp_path, monkeypatch):
     delay_case(tmp_path, uniform(3.0, 4.0, 3.5))
     step = wave.read(os.path.join(tmp_path, "delay_step.dat"))
@@ -205,6 +233,24 @@ def test_delay_without_answer_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(wave.MeasureError, match="never answers"):
         comparator.delay()
+
+
+def test_ramp_without_answer_fails(tmp_path, monkeypatch):
+    # PUMP stays low through both ramps and rises only on the way to the next code
+    delay_case(tmp_path, uniform(3.0, 4.0, 3.5, ramp_lower=np.nan))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(wave.MeasureError, match="ramp_lower"):
+        comparator.delay()
+
+
+def test_step_data_missing_or_garbled_fails(tmp_path, monkeypatch, capsys):
+    write(tmp_path, "delay_ramp.dat", ramp_case(TRIPS))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["comparator", "delay"])
+    assert wave.main({"delay": comparator.delay}) == 1
+    shutil.copy(os.path.join(CASES, "comparator_garbled.txt"), os.path.join(tmp_path, "delay_step.dat"))
+    assert wave.main({"delay": comparator.delay}) == 1
+    assert "measurement failed" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("upper, lower, expected", [(5.5, -2.5, 1.5), (2.0, -6.0, -2.0)])
