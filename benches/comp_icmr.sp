@@ -1,4 +1,4 @@
-Leira comparator: supply current against input common mode, INP 50 mV above INM
+Leira comparator: tail current of the input pair against the input common mode, INP 50 mV above INM
 
 * supply, 0.5 ohm and 1 nF at the pin
 vsupply supply 0 {vdd}
@@ -40,13 +40,18 @@ cw_pdb pdb 0 15f
 cw_pump pump 0 8f
 cw_pumpb pumpb 0 3f
 
+* replica of one of the 30 tail units, its drain held at the tail, reads the pair's own tail current
+xreplica replica_drain ibp vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+vreplica replica_drain replica_held 0
+ereplica replica_held 0 xcomp.tail 0 1
+
 * the clock gate is the load on pump, its clock held low and its enable high
 * it has its own supply, so that the meter reads the comparator, mirror and bias alone
 vgate_supply gate_supply 0 {vdd}
 xgate gate_supply 0 0 pump gate_supply gclk clock_gate
 cw_gclk gclk 0 6f
 
-.save v(inp) v(inm) v(pump) v(vin) i(vmeter)
+.save v(inp) v(inm) v(pump) v(vin) v(xcomp.tail) i(vmeter) i(vreplica)
 
 .options method=gear
 
@@ -55,12 +60,14 @@ tran 10n 26u 0 20n
 let inp = v(inp)
 let inm = v(inm)
 let ivin = i(vmeter)
+let itail = 30 * i(vreplica)
+let vtail = v(xcomp.tail)
 let pump = v(pump)
 let vin = v(vin)
 set wr_singlescale
 set wr_vecnames
 * twelve digits, so that short steps next to breakpoints keep distinct times in the file
 set numdgt=12
-wrdata icmr.dat inp inm ivin pump vin
+wrdata icmr.dat inp inm itail vtail ivin pump vin
 .endc
 .end

@@ -1,37 +1,54 @@
 .subckt comparator VIN VSS INP INM PUMP PUMPB IBP ITH PD PDB
 
 * bias diode, 1 ua a unit from the 5 ua of ibp
-* l of 0.5 keeps the drain load on n2 small
-* the tail and second-stage sources are two-finger copies of this unit on a shared drain
-xbias0 IBP IBP VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbias1 IBP IBP VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbias2 IBP IBP VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbias3 IBP IBP VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbias4 IBP IBP VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* every bias, tail and second-stage load device is this single-finger unit, in one array sharing
+* diffusion with its neighbours, so that the mirror ratios hold in the model as drawn
+* l of 1 for the tail's output resistance, w of 2 for a saturation voltage that fits the tail's headroom
+xbias0 IBP IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xbias1 IBP IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xbias2 IBP IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xbias3 IBP IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xbias4 IBP IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 
-* tail, 15 two-unit devices for 30 ua
+* tail, 30 units for 30 ua
 * 30 rather than 20 ua for the pair's gm on the loop's slow ramps
-xtail0 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xtail1 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xtail2 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xtail3 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xtail4 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xtail5 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xtail6 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xtail7 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xtail8 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xtail9 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xtail10 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xtail11 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xtail12 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xtail13 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xtail14 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xtail0 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail1 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail2 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail3 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail4 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail5 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail6 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail7 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail8 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail9 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail10 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail11 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail12 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail13 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail14 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail15 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail16 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail17 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail18 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail19 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail20 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail21 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail22 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail23 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail24 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail25 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail26 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail27 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail28 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xtail29 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 
-* input pair, 40 um2 a side for 2.4 mv of pair sigma
-* low threshold and body on the tail, so 0.7 v plus vsg plus the tail drop fits under 1.57 v at ss_cold
-* two fingers on a shared drain halve the junction on n1
-xinp nd INP tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-xinm n1 INM tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+* input pair, 60 um2 a side for about 2 mv of pair sigma
+* low threshold and body on the tail, and w/l of 60, so that 0.7 v plus vsg plus the tail's
+* saturation voltage fits under 1.62 v at ss_cold
+* four fingers, so that the two drains on n1 and nd are inner strips of a common-centroid row
+xinp nd INP tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=31.16 ps=46.74
+xinm n1 INM tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=31.16 ps=46.74
 
 * mirror load, diode on the inp side
 * each side is two l=0.5 devices in series, w=6 so that at 15 ua its vgs tracks the second-stage
@@ -50,11 +67,16 @@ xfeedm n1 PUMPB ITH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 * second stage, 10 ua
 * w/l of 4 at 10 ua, the density of the load at the trip
 xstage n2 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsload0 n2 IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xsload1 n2 IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xsload2 n2 IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xsload3 n2 IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xsload4 n2 IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xsload0 n2 IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xsload1 n2 IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xsload2 n2 IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xsload3 n2 IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xsload4 n2 IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xsload5 n2 IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xsload6 n2 IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xsload7 n2 IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xsload8 n2 IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xsload9 n2 IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 
 * first stage clamp
 * both devices close the loop through the second stage, so they conduct only once n2 has
@@ -88,7 +110,7 @@ xoffnd nd PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xofftail tail PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads
-* the tail runs along both 40 um input devices and out to the high clamp
+* the tail runs along both 60 um input devices and out to the high clamp
 cw_tail tail VSS 6f
 cw_n1 n1 VSS 4f
 cw_nd nd VSS 4f

@@ -7,6 +7,7 @@ import numpy as np
 from meas import wave
 
 CODES = ("00", "01", "10", "11")
+LOOP_COMMON_MODE = 0.70
 
 
 def code_runs(w):
@@ -181,37 +182,45 @@ def offset():
     wave.emit("lower01_mv", lower)
 
 
-def headroom(inp, current, start=0.35, share=0.1):
-    """Highest INP level, going up from start, at which the current stays within share of its value at start."""
-    # the pin lags and kicks a little, so only new highs of INP are taken as sweep points
-    highs = np.maximum.accumulate(inp)
-    keep = np.concatenate(([True], inp[1:] > highs[:-1]))
-    inp, current = inp[keep], current[keep]
-    if len(inp) < 2:
-        raise wave.MeasureError("INP does not rise through the sweep")
-    if not inp[0] <= start < inp[-1]:
-        raise wave.MeasureError(f"the sweep {inp[0]:g} .. {inp[-1]:g} V does not hold {start:g} V")
-    reference = float(np.interp(start, inp, current))
+def headroom(level, current, start=0.35, share=0.1):
+    """Highest input level, going up from start, at which the current stays within share of its value at start."""
+    # the pins lag and kick a little, so only new highs of the level are taken as sweep points
+    highs = np.maximum.accumulate(level)
+    keep = np.concatenate(([True], level[1:] > highs[:-1]))
+    level, current = level[keep], current[keep]
+    if len(level) < 2:
+        raise wave.MeasureError("the input level does not rise through the sweep")
+    if not level[0] <= start < level[-1]:
+        raise wave.MeasureError(f"the sweep {level[0]:g} .. {level[-1]:g} V does not hold {start:g} V")
+    reference = float(np.interp(start, level, current))
     if reference <= 0:
-        raise wave.MeasureError(f"supply current at {start:g} V is {reference:g} A")
+        raise wave.MeasureError(f"current at {start:g} V is {reference:g} A")
     error = np.abs(current / reference - 1) - share
-    after = np.flatnonzero((inp > start) & (error > 0))
+    after = np.flatnonzero((level > start) & (error > 0))
     if not len(after):
-        return float(inp[-1]), reference
+        return float(level[-1]), reference
     bad = after[0]
     good = bad - 1
-    if inp[good] < start:
+    if level[good] < start:
         return start, reference
-    level = inp[good] + (inp[bad] - inp[good]) * (0 - error[good]) / (error[bad] - error[good])
-    return float(level), reference
+    found = level[good] + (level[bad] - level[good]) * (0 - error[good]) / (error[bad] - error[good])
+    return float(found), reference
 
 
 def icmr():
     w = wave.read(os.path.join(wave.run_dir(), "icmr.dat"))
-    w.need("inp", "ivin")
-    level, reference = headroom(w["inp"], w["ivin"])
+    w.need("inp", "inm", "itail")
+    common = (w["inp"] + w["inm"]) / 2
+    level, reference = headroom(common, w["itail"])
+    highs = np.maximum.accumulate(common)
+    if highs[-1] < LOOP_COMMON_MODE:
+        raise wave.MeasureError(f"the sweep ends at {highs[-1]:g} V, below {LOOP_COMMON_MODE:g} V")
+    keep = np.concatenate(([True], common[1:] > highs[:-1]))
+    at_loop = float(np.interp(LOOP_COMMON_MODE, common[keep], w["itail"][keep]))
     wave.emit("vcm_max_v", level)
-    wave.emit("i_at_035_ua", 1e6 * reference)
+    wave.emit("itail_035_ua", 1e6 * reference)
+    wave.emit("itail_070_ua", 1e6 * at_loop)
+    wave.emit("tail_loss_070_pct", 100 * (1 - at_loop / reference))
 
 
 def settled_mean(time, values, start, stop):

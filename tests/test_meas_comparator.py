@@ -268,31 +268,49 @@ def test_offset_needs_code_01(tmp_path, monkeypatch):
 
 
 def icmr_case(folder, knee, slope, start=0.3):
+    """Common mode swept from start to 1.575 V, tail current falling or rising linearly past the knee.
+
+    The supply current falls four times as steeply, so a measure that read it would be wrong.
+    """
     time = np.linspace(0, 26 * US, 2601)
-    inp = np.interp(time, [0, 26 * US], [start, 1.6])
-    ivin = 40e-6 + slope * np.clip(inp - knee, 0, None)
-    write(folder, "icmr.dat", {"time": time, "inp": inp, "inm": inp - 0.05, "ivin": ivin,
+    common = np.interp(time, [0, 26 * US], [start, 1.575])
+    itail = 30e-6 + slope * np.clip(common - knee, 0, None)
+    ivin = 50e-6 + 4 * slope * np.clip(common - knee + 0.1, 0, None)
+    write(folder, "icmr.dat", {"time": time, "inp": common + 0.025, "inm": common - 0.025, "itail": itail,
+                               "vtail": common + 0.5, "ivin": ivin,
                                "pump": np.full_like(time, VIN), "vin": np.full_like(time, VIN)})
 
 
 @pytest.mark.parametrize("slope", [-100e-6, 100e-6])
 def test_headroom_known_answer(tmp_path, monkeypatch, capsys, slope):
-    # 10% of 40 uA is reached 40 mV past the knee at 100 uA/V, in either direction
-    icmr_case(tmp_path, 1.0, slope)
+    # 10% of 30 uA is reached 30 mV past the knee at 100 uA/V, in either direction,
+    # on the mean of the inputs and not on INP
+    icmr_case(tmp_path, 0.6, slope)
     figures = run(comparator.icmr, tmp_path, monkeypatch, capsys)
-    assert figures["vcm_max_v"] == pytest.approx(1.04, abs=1e-4)
-    assert figures["i_at_035_ua"] == pytest.approx(40.0, abs=1e-3)
+    assert figures["vcm_max_v"] == pytest.approx(0.63, abs=1e-4)
+    assert figures["itail_035_ua"] == pytest.approx(30.0, abs=1e-3)
+    assert figures["itail_070_ua"] == pytest.approx(30.0 + 1e6 * slope * 0.1, abs=1e-3)
+    assert figures["tail_loss_070_pct"] == pytest.approx(-100 * slope * 0.1 / 30e-6, abs=1e-3)
 
 
 def test_headroom_beyond_sweep(tmp_path, monkeypatch, capsys):
-    icmr_case(tmp_path, 1.58, -100e-6)
-    assert run(comparator.icmr, tmp_path, monkeypatch, capsys)["vcm_max_v"] == pytest.approx(1.6, abs=1e-6)
+    icmr_case(tmp_path, 1.56, -100e-6)
+    assert run(comparator.icmr, tmp_path, monkeypatch, capsys)["vcm_max_v"] == pytest.approx(1.575, abs=1e-6)
 
 
 def test_headroom_sweep_must_hold_start(tmp_path, monkeypatch):
     icmr_case(tmp_path, 1.0, -100e-6, start=0.4)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(wave.MeasureError, match="0.35"):
+        comparator.icmr()
+
+
+def test_headroom_needs_tail_current(tmp_path, monkeypatch):
+    icmr_case(tmp_path, 1.0, -100e-6)
+    data = np.loadtxt(os.path.join(tmp_path, "icmr.dat"), skiprows=1)
+    write(tmp_path, "icmr.dat", {"time": data[:, 0], "inp": data[:, 1], "inm": data[:, 2], "ivin": data[:, 5]})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(wave.MeasureError, match="itail"):
         comparator.icmr()
 
 
