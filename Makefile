@@ -24,11 +24,13 @@ run: setup rtl
 bench: setup rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# every configuration runs, and the target fails if any of them failed
 test: setup rtl
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build spec
