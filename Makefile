@@ -2,7 +2,7 @@ CONFIG := signoff/leira.toml
 BENCH ?= converter
 CORNER ?= tt
 
-.PHONY: all run test bench rtl setup clean plots
+.PHONY: all run test bench rtl setup clean plots crossings mismatch
 
 all: run
 
@@ -36,3 +36,14 @@ clean:
 plots: run
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	python3 doc/plots/converter_waves.py build/signoff/leira.sim.converter/spec/converter/tt/converter.dat doc/img/converter_tt.png --title "converter at tt, schematic"
+
+# outside CI: every bench once at each crossing of the ranges, one run at a time
+crossings: setup rtl
+	sweeps/crossings.sh comp_hyst comp_delay comp_offset comp_icmr comp_current powerdown seq_restart converter
+	python3 -m sweeps.crossings_table build/crossings doc/crossings.rst
+
+# outside CI: 200 seeded mismatch samples of the offset bench, two at a time
+mismatch: setup
+	sweeps/logged.sh build/mismatch/comp_offset.log \
+	  signoff sim $(CONFIG) comp_offset --corner tt --samples 200 -j 2 --out build/mismatch/signoff
+	python3 -m sweeps.mismatch build/mismatch/comp_offset.log build/mismatch/signoff/spec/comp_offset tt doc/mismatch.rst

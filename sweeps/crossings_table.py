@@ -1,0 +1,334 @@
+"""The crossings page of the reference manual, from the printed runs of sweeps/crossings.sh."""
+
+import os
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+
+CROSSINGS = (
+    ("ss_hot", "slow, hot", "ss", "1.62 V", "105 C", "high"),
+    ("ff_cold", "fast, cold", "ff", "1.98 V", "-40 C", "low"),
+    ("ff_hot_low_supply", "fast, hot, low supply", "ff", "1.62 V", "105 C", "low"),
+    ("ss_cold_fast_passives", "slow transistors, fast passives", "ss", "1.62 V", "-40 C", "low"),
+    ("ff_hot_slow_passives", "fast transistors, slow passives", "ff", "1.98 V", "105 C", "high"),
+)
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PAIR = re.compile(rf"^(\w+)=({NUMBER})$")
+RESULT = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<rest>.*)$")
+ROW = re.compile(rf"^row (?P<name>\w+), (?P<verdict>met|missed)(?P<extra>[^:]*) on the (?P<netlist>[^:]+): "
+                 rf"(?P<value>{NUMBER})(?: (?P<unit>\S+))? \((?P<limit>[^)]*)\) at (?P<where>.+)$")
+CLOSING = re.compile(r"^Not a sign-off\. (?P<netlists>.+); runs in \S+$")
+
+
+class TableError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    name: str
+    verdict: str
+    netlist: str
+    value: str
+    unit: str
+    limit: str
+    where: str
+
+
+@dataclass
+class Run:
+    path: str
+    command: str
+    exit: int
+    seconds: int
+    commit: str
+    date: str
+    results: dict = field(default_factory=dict)
+    voids: dict = field(default_factory=dict)
+    rows: list = field(default_factory=list)
+    netlists: str = ""
+
+
+def read_status(path):
+    if not os.path.isfile(path):
+        raise TableError(f"{path}: no such status file")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip():
+                continue
+            key, sign, value = line.partition(" = ")
+            if not sign:
+                raise TableError(f"{path}:{number}: not a 'key = value' line: {line.strip()!r}")
+            values[key.strip()] = value.strip()
+    missing = [key for key in ("command", "exit", "seconds", "commit", "date") if key not in values]
+    if missing:
+        raise TableError(f"{path}: missing {', '.join(missing)}")
+    try:
+        return values["command"], int(values["exit"]), int(values["seconds"]), values["commit"], values["date"]
+    except ValueError:
+        raise TableError(f"{path}: exit and seconds must be whole numbers") from None
+
+
+def figures(rest):
+    """Figures of a result line as a dict of printed strings, or None where the line is a message."""
+    parts = rest.split(", ")
+    pairs = [PAIR.match(part) for part in parts]
+    if all(pairs):
+        return {pair.group(1): pair.group(2) for pair in pairs}
+    if not any(pairs):
+        return None
+    raise TableError(f"result line mixes figures and text: {rest!r}")
+
+
+def read_run(path, bench):
+    """One printed run: its figures and void messages by place, its rows and netlists."""
+    if not os.path.isfile(path):
+        raise TableError(f"{path}: no such log")
+    command, status, seconds, commit, date = read_status(path + ".status")
+    run = Run(path, command, status, seconds, commit, date)
+    with open(path) as handle:
+        lines = [line.rstrip("\n") for line in handle if line.strip()]
+
+    for number, line in enumerate(lines, start=1):
+        where = f"{path}:{number}"
+        if line.startswith("row "):
+            match = ROW.match(line)
+            if not match:
+                raise TableError(f"{where}: unread row line {line!r}")
+            run.rows.append(Row(match["name"], match["verdict"], match["netlist"], match["value"],
+                                match["unit"] or "", match["limit"], match["where"]))
+            continue
+        if line.startswith("Not a sign-off."):
+            match = CLOSING.match(line)
+            if not match:
+                raise TableError(f"{where}: unread closing line {line!r}")
+            run.netlists = match["netlists"]
+            continue
+        match = RESULT.match(line)
+        if not match or match["bench"] != bench:
+            raise TableError(f"{where}: unread line {line!r}")
+        try:
+            found = figures(match["rest"])
+        except TableError as error:
+            raise TableError(f"{where}: {error}") from None
+        if found is None:
+            run.voids[match["where"]] = match["rest"]
+        else:
+            run.results[match["where"]] = found
+
+    if not run.netlists:
+        raise TableError(f"{path}: no closing line, so the run did not finish")
+    if not run.results and not run.voids:
+        raise TableError(f"{path}: no result line")
+    missed = [row for row in run.rows if row.verdict == "missed"]
+    if run.exit == 0 and (missed or run.voids):
+        raise TableError(f"{path}: exit 0 with a missed row or a void run")
+    if run.exit != 0 and not (missed or run.voids):
+        raise TableError(f"{path}: exit {run.exit} with neither a missed row nor a void run")
+    return run
+
+
+def primary(run):
+    """The place of the crossing itself, the one whose words every other place of the run holds too."""
+    places = sorted(set(run.results) | set(run.voids), key=lambda place: len(place.split()))
+    first = places[0]
+    for place in places[1:]:
+        if not set(first.split()) <= set(place.split()):
+            raise TableError(f"{run.path}: places {first!r} and {place!r} differ")
+    return first
+
+
+def variant(place, first):
+    return " ".join(word for word in place.split() if word not in first.split())
+
+
+def config_specs(path, root):
+    """Rows of a configuration and its includes, by name."""
+    specs = {}
+    benches = []
+    pending = [path]
+    seen = set()
+    while pending:
+        current = pending.pop()
+        if current in seen:
+            continue
+        seen.add(current)
+        full = os.path.join(root, current)
+        if not os.path.isfile(full):
+            raise TableError(f"{full}: no such configuration")
+        with open(full, "rb") as handle:
+            try:
+                data = tomllib.load(handle)
+            except tomllib.TOMLDecodeError as error:
+                raise TableError(f"{full}: {error}") from None
+        include = data.get("include", [])
+        pending.extend([include] if isinstance(include, str) else include)
+        for spec in data.get("spec", []):
+            specs[spec["name"]] = spec
+        benches.extend(bench["name"] for bench in data.get("bench", []))
+    return specs, benches
+
+
+def spec_words(spec):
+    """How the configuration holds a row, beyond its limit: its corners, its supply, stretch."""
+    words = []
+    if "corners" in spec:
+        words.append(f"{', '.join(spec['corners'])} only")
+    for key, value in spec.get("at", {}).items():
+        words.append(f"at {key}={value}")
+    if spec.get("stretch"):
+        words.append("stretch")
+    if "samples" in spec:
+        words.append(f"{spec['samples']} samples, {spec.get('statistic', 'every sample')}")
+    return words
+
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if "unit" in spec else ""
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']} to {spec['max']}{unit}"
+    if "min" in spec:
+        return f"at least {spec['min']}{unit}"
+    return f"at most {spec['max']}{unit}"
+
+
+def bench_table(bench, runs, specs):
+    """Lines of one list-table, with the notes on void runs below it."""
+    keys = []
+    cells = {}
+    judged = {}
+    for key, run in runs.items():
+        first = primary(run)
+        for place, found in run.results.items():
+            for figure, value in found.items():
+                label = (figure, variant(place, first))
+                if label not in keys:
+                    keys.append(label)
+                cells[(label, key)] = value
+        for row in run.rows:
+            spec = specs.get(row.name)
+            if spec is None:
+                raise TableError(f"{run.path}: row {row.name} is in no configuration")
+            owner, _, figure = spec["figure"].partition(".")
+            if owner != bench:
+                raise TableError(f"{run.path}: row {row.name} judges {spec['figure']}, not a figure of {bench}")
+            label = (figure, variant(row.where, first))
+            if (label, key) not in cells:
+                raise TableError(f"{run.path}: row {row.name} judged with no figure {figure} printed")
+            judged.setdefault(label, {}).setdefault(key, []).append(row)
+        for place in run.voids:
+            label = ("run", variant(place, first))
+            if label not in keys:
+                keys.append(label)
+            cells[(label, key)] = "void"
+
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Rows and limits"]
+    lines += [f"     - {heading}" for _, heading, *_ in CROSSINGS]
+    for label in keys:
+        figure, extra = label
+        lines.append(f"   * - {figure}" + (f" ({extra})" if extra else ""))
+        names = [name for name in specs
+                 if any(row.name == name for rows in judged.get(label, {}).values() for row in rows)]
+        if names:
+            parts = [f"{name}: {', '.join([limit_text(specs[name])] + spec_words(specs[name]))}" for name in names]
+            lines.append("     - " + parts[0])
+            lines += [f"\n       {part}" for part in parts[1:]]
+        else:
+            lines.append("     -")
+        for key, *_ in CROSSINGS:
+            value = cells.get((label, key))
+            rows = judged.get(label, {}).get(key, [])
+            missed = [row.name for row in rows if row.verdict == "missed"]
+            if value is None:
+                value = ""
+            elif missed:
+                value = f"**{value}** (missed {', '.join(missed)})" if len(names) > 1 else f"**{value}** (missed)"
+            elif names and not rows:
+                value = f"({value})"
+            elif len({row.name for row in rows}) < len(names):
+                value = f"{value} ({', '.join(row.name for row in rows)} only)"
+            lines.append(f"     - {value}".rstrip())
+
+    lines += ["   * - run time (s)", "     -"]
+    lines += [f"     - {runs[key].seconds}" for key, *_ in CROSSINGS]
+
+    notes = []
+    for key, heading, *_ in CROSSINGS:
+        for place, message in runs[key].voids.items():
+            notes.append(f"At the {heading} crossing ({place}) the run was void: {message}")
+    if notes:
+        lines.append("")
+        lines += [f"{note}\n" for note in notes]
+    return lines
+
+
+def page(folder, config, root):
+    specs, benches = config_specs(config, root)
+    runs = {bench: {key: read_run(os.path.join(folder, f"{bench}.{key}.log"), bench) for key, *_ in CROSSINGS}
+            for bench in benches}
+
+    commits = sorted({run.commit for bench in runs.values() for run in bench.values()})
+    dates = sorted({run.date for bench in runs.values() for run in bench.values()})
+    netlist_words = sorted({row.netlist for bench in runs.values() for run in bench.values() for row in run.rows})
+
+    lines = ["Corner crossings", "================", ""]
+    lines.append(
+        "The sign-off corners pair slow transistors with cold, low supply and high passives, and fast "
+        "transistors with hot, high supply and low passives. Each bench of the sign-off configuration "
+        "also runs once at the crossings of process, supply, temperature and passives below, outside CI. "
+        "This page is generated by ``python3 -m sweeps.crossings_table`` from the printed output of "
+        "``make crossings``, and is not edited by hand.")
+    lines.append("")
+    lines += [".. list-table::", "   :header-rows: 1", "",
+              "   * - Crossing", "     - Process", "     - VIN", "     - Temperature", "     - Passives",
+              "     - Command (BENCH is the bench)"]
+    first_bench = benches[0]
+    for key, heading, process, vin, temp, passives in CROSSINGS:
+        command = runs[first_bench][key].command.replace(first_bench, "BENCH")
+        lines += [f"   * - {heading}", f"     - {process}", f"     - {vin}", f"     - {temp}",
+                  f"     - {passives}", f"     - ``{command}``"]
+    lines.append("")
+    lines.append(
+        f"The runs were made at commit {', '.join(commits)} on {dates[0][:10]}"
+        + (f" to {dates[-1][:10]}" if dates[-1][:10] != dates[0][:10] else "")
+        + f", and every row was judged on the {' and the '.join(netlist_words) or 'schematic'}. "
+        "Each figure is judged by the rows named beside it, and a figure in bold misses one. signoff judges "
+        "a row at every crossing, including rows that the configuration holds at fewer corners (marked "
+        "with the corners it names). A figure in parentheses was printed but not judged at that crossing, "
+        "because its row is held at another supply (the converter's second run, at 1.8 V). Where a "
+        "crossing sets the supply itself, such rows are judged at the crossing's own supply, and where "
+        "only some of the rows named judge a figure, the cell names them. A row held "
+        "over mismatch samples is judged only by a run with samples, so it is not judged here.")
+    lines.append("")
+
+    for bench in benches:
+        lines += [bench, "-" * len(bench), ""]
+        netlists = sorted({run.netlists for run in runs[bench].values()})
+        lines.append(f"{' / '.join(netlists)}.")
+        lines.append("")
+        lines += bench_table(bench, runs[bench], specs)
+        lines.append("")
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print("usage: python3 -m sweeps.crossings_table FOLDER OUTPUT [CONFIG]", file=sys.stderr)
+        return 2
+    folder, output = argv[:2]
+    config = argv[2] if len(argv) == 3 else "sweeps/crossings.toml"
+    try:
+        text = page(folder, config, os.getcwd())
+    except TableError as error:
+        print(f"crossings_table: {error}", file=sys.stderr)
+        return 1
+    with open(output, "w") as handle:
+        handle.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main(sys.argv[1:]))

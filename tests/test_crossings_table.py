@@ -1,0 +1,201 @@
+import os
+import shutil
+
+import pytest
+
+from sweeps import crossings_table
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+KEYS = [key for key, *_ in crossings_table.CROSSINGS]
+PLACES = dict(zip(KEYS, ["ss_cold temp=105.0", "ff_hot temp=-40.0", "ff_hot vdd=1.62",
+                         "ss_cold_fast_passives", "ff_hot_slow_passives"]))
+
+CONFIG = """
+[[bench]]
+name = "alpha"
+deck = "alpha.sp"
+
+[[bench]]
+name = "beta"
+deck = "beta.sp"
+
+[[spec]]
+name = "gain"
+figure = "alpha.gain_db"
+min = 40
+unit = "dB"
+
+[[spec]]
+name = "gain_typical"
+figure = "alpha.gain_db"
+min = 45
+unit = "dB"
+corners = ["tt"]
+reason = "typical only"
+
+[[spec]]
+name = "swing"
+figure = "beta.swing_v"
+max = 1.5
+unit = "V"
+at = { vdd = 1.8 }
+
+[[spec]]
+name = "level"
+figure = "beta.swing_v"
+max = 1.6
+unit = "V"
+"""
+
+
+def write_run(folder, bench, key, lines, exit=0, seconds=7):
+    path = os.path.join(folder, f"{bench}.{key}.log")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines + [f"Not a sign-off. Schematic of {bench}; runs in build/x/spec"]) + "\n")
+    with open(path + ".status", "w") as handle:
+        handle.write(f"command = signoff sim sweeps/crossings.toml {bench} --corner {key}\n"
+                     f"exit = {exit}\nseconds = {seconds}\ncommit = abc1234\ndate = 2026-12-25T08:00:00Z\n")
+    return path
+
+
+def alpha_lines(place, gain):
+    verdict = "met" if gain >= 40 else "missed"
+    typical = "met" if gain >= 45 else "missed"
+    return [f"alpha {place}: gain_db={gain}, width_um=12.5",
+            f"row gain, {verdict} on the schematic: {gain} dB (at least 40) at {place}",
+            f"row gain_typical, {typical} on the schematic: {gain} dB (at least 45) at {place}"]
+
+
+@pytest.fixture
+def project(tmp_path):
+    root = tmp_path / "project"
+    logs = tmp_path / "logs"
+    root.mkdir()
+    logs.mkdir()
+    (root / "scratch.toml").write_text(CONFIG)
+    gains = dict(zip(KEYS, [46.5, 47.5, 42.5, 48.5, 49.5]))
+    for key in KEYS:
+        gain = gains[key]
+        write_run(logs, "alpha", key, alpha_lines(PLACES[key], gain), exit=0 if gain >= 45 else 1)
+        place = PLACES[key]
+        if key == "ff_hot_low_supply":
+            # a crossing that sets the supply judges the row at its own supply
+            write_run(logs, "beta", key, [f"beta {place}: swing_v=1.2",
+                                          f"row swing, met on the schematic: 1.2 V (at most 1.5) at {place}",
+                                          f"row level, met on the schematic: 1.2 V (at most 1.6) at {place}"])
+            continue
+        write_run(logs, "beta", key, [f"beta {place}: swing_v=1.1",
+                                      f"beta {place} vdd=1.8: swing_v=1.3",
+                                      f"row swing, met on the schematic: 1.3 V (at most 1.5) at {place} vdd=1.8",
+                                      f"row level, met on the schematic: 1.1 V (at most 1.6) at {place}"])
+    return str(root), str(logs)
+
+
+def table_row(text, label):
+    """Cells of the list-table row whose first cell is label."""
+    lines = text.splitlines()
+    start = lines.index(f"   * - {label}")
+    cells = []
+    for line in lines[start + 1:]:
+        if not line.strip():
+            continue
+        if line.startswith("       "):
+            cells[-1] += "\n" + line.strip()
+            continue
+        if not line.startswith("     -"):
+            break
+        cells.append(line[len("     -"):].strip())
+    return cells
+
+
+def test_figures_land_in_their_crossing(project):
+    root, logs = project
+    text = crossings_table.page(logs, "scratch.toml", root)
+    cells = table_row(text, "gain_db")
+    assert cells[1:] == ["46.5", "47.5", "**42.5** (missed gain_typical)", "48.5", "49.5"]
+    assert cells[0] == "gain: at least 40 dB\ngain_typical: at least 45 dB, tt only"
+    assert table_row(text, "width_um") == [""] + ["12.5"] * 5
+
+
+def test_supply_variant_gets_its_own_row(project):
+    root, logs = project
+    text = crossings_table.page(logs, "scratch.toml", root)
+    judged_here = table_row(text, "swing_v")
+    assert judged_here == ["swing: at most 1.5 V, at vdd=1.8\nlevel: at most 1.6 V",
+                           "1.1 (level only)", "1.1 (level only)", "1.2", "1.1 (level only)", "1.1 (level only)"]
+    variant = table_row(text, "swing_v (vdd=1.8)")
+    assert variant == ["swing: at most 1.5 V, at vdd=1.8", "1.3", "1.3", "", "1.3", "1.3"]
+
+
+def test_void_run_is_shown(project):
+    root, logs = project
+    write_run(logs, "beta", "ff_cold", ["beta ff_hot temp=-40.0: the measure top failed; see run.log"], exit=1)
+    text = crossings_table.page(logs, "scratch.toml", root)
+    assert table_row(text, "run")[1:] == ["", "void", "", "", ""]
+    assert "At the fast, cold crossing (ff_hot temp=-40.0) the run was void: the measure top failed" in text
+
+
+def test_run_time_and_command(project):
+    root, logs = project
+    write_run(logs, "alpha", "ss_hot", alpha_lines(PLACES["ss_hot"], 46.5), seconds=183)
+    text = crossings_table.page(logs, "scratch.toml", root)
+    assert table_row(text, "run time (s)")[1:3] == ["183", "7"]
+    assert "``signoff sim sweeps/crossings.toml BENCH --corner ss_hot``" in text
+    assert "generated by" in text
+
+
+def test_missing_log_fails(project):
+    root, logs = project
+    os.remove(os.path.join(logs, "beta.ff_hot_low_supply.log"))
+    with pytest.raises(crossings_table.TableError, match="no such log"):
+        crossings_table.page(logs, "scratch.toml", root)
+
+
+def test_missing_status_fails(project):
+    root, logs = project
+    os.remove(os.path.join(logs, "alpha.ss_hot.log.status"))
+    with pytest.raises(crossings_table.TableError, match="no such status"):
+        crossings_table.page(logs, "scratch.toml", root)
+
+
+def test_garbled_log_fails(project):
+    root, logs = project
+    shutil.copy(os.path.join(CASES, "crossings_garbled.log"), os.path.join(logs, "alpha.ss_hot.log"))
+    with pytest.raises(crossings_table.TableError, match="mixes figures and text"):
+        crossings_table.page(logs, "scratch.toml", root)
+
+
+def test_unfinished_log_fails(project):
+    root, logs = project
+    with open(os.path.join(logs, "alpha.ss_hot.log"), "w") as handle:
+        handle.write("alpha ss_cold temp=105.0: gain_db=46.5, width_um=12.5\n")
+    with pytest.raises(crossings_table.TableError, match="did not finish"):
+        crossings_table.page(logs, "scratch.toml", root)
+
+
+@pytest.mark.parametrize("gain, exit, message", [(46.5, 1, "neither a missed row"), (42.5, 0, "exit 0 with a missed")])
+def test_exit_must_agree_with_rows(project, gain, exit, message):
+    root, logs = project
+    write_run(logs, "alpha", "ss_hot", alpha_lines(PLACES["ss_hot"], gain), exit=exit)
+    with pytest.raises(crossings_table.TableError, match=message):
+        crossings_table.page(logs, "scratch.toml", root)
+
+
+def test_main_writes_page(project, tmp_path, monkeypatch):
+    root, logs = project
+    output = tmp_path / "crossings.rst"
+    monkeypatch.chdir(root)
+    assert crossings_table.main([logs, str(output), "scratch.toml"]) == 0
+    assert output.read_text().startswith("Corner crossings\n")
+    os.remove(os.path.join(logs, "alpha.ff_cold.log"))
+    assert crossings_table.main([logs, str(output), "scratch.toml"]) == 1
+
+
+def test_unjudged_value_in_parentheses(project):
+    root, logs = project
+    place = PLACES["ss_hot"]
+    write_run(logs, "beta", "ss_hot", [f"beta {place}: swing_v=1.1", f"beta {place} vdd=1.8: swing_v=1.3",
+                                       f"row swing, met on the schematic: 1.3 V (at most 1.5) at {place} vdd=1.8"])
+    text = crossings_table.page(logs, "scratch.toml", root)
+    assert table_row(text, "swing_v")[1:3] == ["(1.1)", "1.1 (level only)"]
