@@ -121,7 +121,7 @@ def read_sample(folder, number):
         found[match[1]] = value
     missing = [name for name in FIGURES if name not in found]
     if missing:
-        reason = lines[0] if lines else "empty post.log"
+        reason = re.sub(r"\S*/([^/\s]+\.dat)", r"\1", lines[0]) if lines else "empty post.log"
         return Sample(number, seed, {}, reason)
     return Sample(number, seed, {name: found[name] for name in FIGURES})
 
@@ -137,9 +137,10 @@ def read_samples(folder, corner):
     if not samples:
         raise StatsError(f"{folder}: no samples at {corner}")
     samples.sort(key=lambda sample: sample.number)
+    # another --seed numbers its samples from a base of its own, so only gaps are faults
     numbers = [sample.number for sample in samples]
-    if numbers != list(range(1, len(samples) + 1)):
-        raise StatsError(f"{folder}: samples are not numbered 1 to {len(samples)}")
+    if numbers != list(range(numbers[0], numbers[0] + len(samples))):
+        raise StatsError(f"{folder}: samples {numbers[0]} to {numbers[-1]} have gaps")
     return samples
 
 
@@ -217,8 +218,9 @@ def page(stats, status, row):
     failed = stats["failed"]
     lines.append(
         f"The run was ``{status['command']}`` at commit {status['commit']} on {status['date'][:10]}, "
-        f"on the schematic, and took {status['seconds']} s. Of its {stats['count']} samples, "
-        f"{stats['good']} gave figures and {len(failed)} failed.")
+        f"on the schematic, and took {status['seconds']} s. "
+        + (f"Of its {stats['count']} samples, {stats['good']} gave figures and {len(failed)} failed."
+           if failed else f"Each of its {stats['count']} samples gave figures."))
     lines.append("")
     if failed:
         lines += [".. list-table::", "   :header-rows: 1", "",

@@ -34,7 +34,7 @@ def run(tmp_path):
     folder.mkdir()
     for number, figures in SAMPLES.items():
         write_sample(folder, number, figures)
-    write_sample(folder, FAILED_SAMPLE, post="measurement failed: code 01 has 2 falling and 2 rising PUMP edges\n")
+    write_sample(folder, FAILED_SAMPLE, post="measurement failed: /x/tt_sample_3/offset.dat: code 01 has 2 falling and 2 rising PUMP edges\n")
     log = tmp_path / "comp_offset.log"
     log.write_text("comp_offset tt mismatch: 1 of 5 runs failed: the post of bench comp_offset exited with 1\n"
                    "row offset_sigma, not measured: 1 of 5 runs gave no value: at tt sample 3\n"
@@ -73,7 +73,7 @@ def test_statistics_of_good_samples(run):
     # upper less lower: 8, 9, 9, 8
     assert stats["hysteresis"] == pytest.approx((8.5, math.sqrt(1 / 3), 8.0, 9.0))
     assert [(sample.number, sample.seed) for sample in stats["failed"]] == [(3, 103)]
-    assert "2 falling and 2 rising" in stats["failed"][0].reason
+    assert stats["failed"][0].reason == "measurement failed: offset.dat: code 01 has 2 falling and 2 rising PUMP edges"
 
 
 def test_page_records_failures(run):
@@ -113,6 +113,20 @@ def test_missing_inputs_fail(run):
     assert mismatch.main([log, str(tmp_path / "nowhere"), "tt", str(tmp_path / "out.rst")]) == 1
     os.remove(log + ".status")
     assert mismatch.main([log, folder, "tt", str(tmp_path / "out.rst")]) == 1
-    with pytest.raises(mismatch.StatsError, match="numbered"):
-        shutil.rmtree(os.path.join(folder, "tt_sample_1"))
+    shutil.rmtree(os.path.join(folder, "tt_sample_2"))
+    with pytest.raises(mismatch.StatsError, match="gaps"):
         mismatch.read_samples(folder, "tt")
+
+
+def test_page_without_failures(run):
+    log, folder, tmp_path = run
+    shutil.rmtree(os.path.join(folder, "tt_sample_3"))
+    os.rename(os.path.join(folder, "tt_sample_5"), os.path.join(folder, "tt_sample_3"))
+    with open(log, "w") as handle:
+        handle.write("comp_offset tt mismatch: offset_mv=-2..3(sigma 2.2), upper01_mv=2.5..7.5(sigma 2.2)\n"
+                     "row offset_sigma, met on the schematic: 2.2 mV (at most 4) at tt, sigma of 4 samples\n")
+    with open(log + ".status", "w") as handle:
+        handle.write("command = signoff sim x\nexit = 0\nseconds = 9\ncommit = abc1234\ndate = 2026-12-25T09:00:00Z\n")
+    output = tmp_path / "mismatch.rst"
+    assert mismatch.main([log, folder, "tt", str(output)]) == 0
+    assert "Each of its 4 samples gave figures." in output.read_text()
