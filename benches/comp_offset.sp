@@ -52,7 +52,7 @@ cw_gclk gclk 0 6f
 .options method=gear
 
 .control
-tran 10n 408u 0 200n
+tran 10n 408u 0 20n
 let inm = v(inm)
 let vref = v(vref)
 let pump = v(pump)
