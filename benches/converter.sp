@@ -46,7 +46,8 @@ cload vout 0 2n
 bload vout 0 i = 1m * tanh(v(vout) / 0.05)
 
 .ic v(vout)=0
-.save v(vout) v(vref) v(xdut.pump) v(xdut.gclk) v(ready) v(en) v(xdut.cb) v(vin) i(vmeter_pin) i(vmeter_bias)
+.save v(vout) v(vref) v(xdut.pump) v(xdut.gclk) v(ready) v(en) v(xdut.cb) v(xdut.ct) v(vin) i(vmeter_pin) i(vmeter_bias)
+.save v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4)
 .options method=gear
 
 .control
@@ -58,6 +59,11 @@ let gclk = v(xdut.gclk)
 let ready = v(ready)
 let en = v(en)
 let cb = v(xdut.cb)
+let ct = v(xdut.ct)
+let g1 = v(xdut.g1)
+let g2 = v(xdut.g2)
+let g3 = v(xdut.g3)
+let g4 = v(xdut.g4)
 let vin = v(vin)
 let ipin = i(vmeter_pin)
 let ibias = i(vmeter_bias)
@@ -65,6 +71,6 @@ let iload = 1m * tanh(v(vout) / 0.05)
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-wrdata converter.dat vout vref pump gclk ready en cb vin ipin ibias iload
+wrdata converter.dat vout vref pump gclk ready en cb ct g1 g2 g3 g4 vin ipin ibias iload
 .endc
 .end

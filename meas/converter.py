@@ -7,13 +7,22 @@ import numpy as np
 
 from meas import wave
 
-COLUMNS = ("vout", "vref", "pump", "gclk", "ready", "en", "cb", "vin", "ipin", "ibias", "iload")
+COLUMNS = ("vout", "vref", "pump", "gclk", "ready", "en", "cb", "ct", "g1", "g2", "g3", "g4",
+           "vin", "ipin", "ibias", "iload")
 PERIOD_S = 20e-9
 WAKE_V = 0.680
 READY_PERIODS = 5
 SETTLE_S = 0.5e-6
 BURST_GAP = 1.5
 MIN_PUMP_EDGES = 3
+
+# name, polarity, gate and the two channel terminals ("vss" is the bench ground)
+SWITCHES = (
+    ("s1", "pfet", "g1", "vin", "ct"),
+    ("s2", "nfet", "g2", "ct", "vout"),
+    ("s3", "nfet", "g3", "cb", "vout"),
+    ("s4", "nfet", "g4", "cb", "vss"),
+)
 
 
 def logic_edges(data, name, edge):
@@ -65,6 +74,27 @@ def ready_check(data, en_rise):
     return ok, t_fall, t_ready
 
 
+def gate_stress(data, start, stop, suffix):
+    """Worst gate-to-source and gate-to-drain magnitudes of each switch, and the peak VIN pin current.
+
+    The source is taken at each point as the lower channel terminal of an nfet and the higher
+    of a pfet, so a terminal pulled past its rail counts as the source.
+    """
+    names = sorted({name for switch in SWITCHES for name in switch[2:] if name != "vss"})
+    time, columns = span(data, start, stop, *names)
+    values = dict(zip(names, columns), vss=np.zeros_like(time))
+    figures = {}
+    for switch, polarity, gate, first, second in SWITCHES:
+        low = np.minimum(values[first], values[second])
+        high = np.maximum(values[first], values[second])
+        source, drain = (low, high) if polarity == "nfet" else (high, low)
+        figures[f"{switch}_vgs_{suffix}_v"] = float(np.max(np.abs(values[gate] - source)))
+        figures[f"{switch}_vgd_{suffix}_v"] = float(np.max(np.abs(values[gate] - drain)))
+    figures[f"stress_{suffix}_v"] = max(figures.values())
+    figures[f"ipin_peak_{suffix}_ma"] = 1e3 * float(np.max(span(data, start, stop, "ipin")[1][0]))
+    return figures
+
+
 def window_figures(data, start, stop):
     time, (vout, vin, ipin, ibias, iload) = span(data, start, stop, "vout", "vin", "ipin", "ibias", "iload")
     figures = {
@@ -103,6 +133,8 @@ def measure_run(data):
     figures["cb_min_v"] = min(float(np.min(data["cb"][keep], initial=np.inf)),
                               at(data, "cb", en_rise), at(data, "cb", t_wake))
 
+    figures.update(gate_stress(data, en_rise, t_wake, "wake"))
+
     ready_ok, t_fall, t_ready = ready_check(data, en_rise)
     figures["ready_ok"] = ready_ok
     if t_fall is not None and t_ready is not None:
@@ -118,8 +150,12 @@ def measure_run(data):
     stop = float(pump_rise[-1]) if regulating else float(data.time[-1])
     if stop > start:
         figures.update(window_figures(data, start, stop))
+        figures.update(gate_stress(data, start, stop, "reg"))
     if regulating and "efficiency_pct" not in figures:
         raise wave.MeasureError(f"{data.path}: no input energy drawn in the regulation window")
+
+    figures["cb_min_run_v"] = float(np.min(data["cb"]))
+    figures["ct_max_run_v"] = float(np.max(data["ct"]))
     figures["regulating"] = regulating
     return figures, regulating
 

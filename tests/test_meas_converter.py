@@ -14,7 +14,6 @@ US = 1e-6
 NS = 1e-9
 STOP = 6 * US
 EDGE = 0.1 * NS
-COLUMNS = ["vout", "vref", "pump", "gclk", "ready", "en", "cb", "vin", "ipin", "ibias", "iload"]
 
 # rail: linear wake-up from 0 V at EN to 0.70 V at 1.1 us, then a 200 ns triangle
 # between 0.69 V and 0.73 V with peaks at 1.175 us + k 200 ns
@@ -24,6 +23,10 @@ TROUGHS = [1.275 * US + k * 200 * NS for k in range(24)]
 WAKE_US = 0.68 / 0.70
 READY_DELAY = 50 * NS
 WINDOW = (1.875 * US, 5.875 * US)
+
+# spikes in wake-up, between the two windows and in regulation
+CT_SPIKES = [(0.5 * US, 1.9), (1.5 * US, 2.1), (3.0 * US, 2.0)]
+IPIN_SPIKES = [(0.4 * US, 50e-3), (1.5 * US, 80e-3), (3.5 * US, 30e-3)]
 
 
 def pwl(time, points):
@@ -37,6 +40,16 @@ def logic(toggles, high=False):
         points += [(toggle - EDGE / 2, points[-1][1]), (toggle + EDGE / 2, 0.0 if level else VIN)]
         level = not level
     return points + [(STOP, points[-1][1])]
+
+
+def spiked(points, spikes):
+    """A pwl with a triangle of 2 ns base to each (time, peak) of spikes."""
+    base = [(t, v) for t, v in points]
+    added = []
+    for time, peak in spikes:
+        level = float(pwl(time, base))
+        added += [(time - 1 * NS, level), (time, peak), (time + 1 * NS, level)]
+    return sorted(base + added)
 
 
 def rail(deep=()):
@@ -70,8 +83,13 @@ def case(**change):
         "cb": [(0.0, 0.0), (0.3 * US, 0.0), (0.31 * US, -0.6), (0.32 * US, 0.0),
                (0.6 * US, 0.0), (0.61 * US, -0.3), (0.62 * US, 0.0),
                (2.0 * US, 0.0), (2.01 * US, -0.9), (2.02 * US, 0.0), (STOP, 0.0)],
+        "ct": spiked([(0.0, 1.0), (STOP, 1.0)], CT_SPIKES),
+        "g1": [(0.0, 0.0), (STOP, 0.0)],
+        "g2": [(0.0, 0.0), (STOP, 0.0)],
+        "g3": [(0.0, 1.5), (STOP, 1.5)],
+        "g4": [(0.0, VIN), (STOP, VIN)],
         "vin": [(0.0, VIN), (STOP, VIN)],
-        "ipin": [(0.0, 0.6e-3), (3.999 * US, 0.6e-3), (4.001 * US, 0.4e-3), (STOP, 0.4e-3)],
+        "ipin": spiked([(0.0, 0.6e-3), (3.999 * US, 0.6e-3), (4.001 * US, 0.4e-3), (STOP, 0.4e-3)], IPIN_SPIKES),
         "ibias": [(0.0, 5e-6), (STOP, 5e-6)],
         "iload": [(0.0, 1e-3), (STOP, 1e-3)],
     }
@@ -108,22 +126,90 @@ def test_known_answer(tmp_path):
     assert figures["vout_mean_v"] == pytest.approx(0.71, abs=1e-5)
     assert figures["vout_min_v"] == pytest.approx(0.69, abs=1e-6)
     assert figures["ripple_mv"] == pytest.approx(40, abs=0.01)
-    drawn = VIN * (0.605e-3 * 2.125 + 0.405e-3 * 1.875)
+    # energies in A us, the 2 ns spike of 30 mA in the window adds 29.4 pC
+    drawn = VIN * (0.605e-3 * 2.125 + 0.405e-3 * 1.875 + 29.4e-6)
     assert figures["efficiency_pct"] == pytest.approx(100 * 0.71e-3 * 4.0 / drawn, abs=0.01)
     assert figures["pulses_max"] == 3
 
 
+# wake-up ends at 1.0714 us with the rail at 0.68 V, regulation holds the rail at 0.69 to 0.73 V
+STRESS = {
+    "wake": {"s1_vgs": 1.9, "s1_vgd": 1.8, "s2_vgs": 0.68, "s2_vgd": 1.9,
+             "s3_vgs": 2.1, "s3_vgd": 1.5, "s4_vgs": 2.4, "s4_vgd": 1.8, "stress": 2.4},
+    "reg": {"s1_vgs": 2.0, "s1_vgd": 1.8, "s2_vgs": 0.73, "s2_vgd": 2.0,
+            "s3_vgs": 2.4, "s3_vgd": 0.81, "s4_vgs": 2.7, "s4_vgd": 1.8, "stress": 2.7},
+}
+
+
+@pytest.mark.parametrize("window", ["wake", "reg"])
+def test_stress_known_answer(tmp_path, window):
+    figures, _ = measure(tmp_path)
+    for name, value in STRESS[window].items():
+        assert figures[f"{name}_{window}_v"] == pytest.approx(value, abs=1e-6), name
+
+
+def test_extremes_known_answer(tmp_path):
+    figures, _ = measure(tmp_path)
+    assert figures["ipin_peak_wake_ma"] == pytest.approx(50, abs=1e-6)
+    assert figures["ipin_peak_reg_ma"] == pytest.approx(30, abs=1e-6)
+    assert figures["cb_min_run_v"] == pytest.approx(-0.9, abs=1e-6)
+    assert figures["ct_max_run_v"] == pytest.approx(2.1, abs=1e-6)
+
+
 def test_print_order(tmp_path):
     figures, _ = measure(tmp_path)
-    assert list(figures) == ["wake_us", "cb_min_v", "ready_ok", "ready_delay_ns", "vout_mean_v", "vout_min_v",
-                             "ripple_mv", "efficiency_pct", "pulses_max", "window_us", "regulating"]
+    stress = [f"{switch}_{kind}" for switch in ("s1", "s2", "s3", "s4") for kind in ("vgs", "vgd")] + ["stress"]
+    assert list(figures) == (["wake_us", "cb_min_v"] + [f"{name}_wake_v" for name in stress]
+                             + ["ipin_peak_wake_ma", "ready_ok", "ready_delay_ns", "vout_mean_v", "vout_min_v",
+                                "ripple_mv", "efficiency_pct", "pulses_max", "window_us"]
+                             + [f"{name}_reg_v" for name in stress]
+                             + ["ipin_peak_reg_ma", "cb_min_run_v", "ct_max_run_v", "regulating"])
+
+
+@pytest.mark.parametrize("first, second", [(2.9, 3.1), (3.1, 2.9)])
+def test_stress_either_order(tmp_path, first, second):
+    ct = spiked([(0.0, 1.0), (STOP, 1.0)], [(2.5 * US, first), (4.5 * US, second)])
+    figures, _ = measure(tmp_path, ct=ct)
+    assert figures["s2_vgd_reg_v"] == pytest.approx(3.1, abs=1e-6)
+    assert figures["s1_vgs_reg_v"] == pytest.approx(3.1, abs=1e-6)
+    assert figures["stress_reg_v"] == pytest.approx(3.1, abs=1e-6)
+    assert figures["stress_wake_v"] == pytest.approx(2.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(-0.9, -0.5), (-0.5, -0.9)])
+def test_cb_dip_in_regulation_either_order(tmp_path, first, second):
+    cb = [(0.0, 0.0), (2.5 * US, 0.0), (2.51 * US, first), (2.52 * US, 0.0),
+          (4.5 * US, 0.0), (4.51 * US, second), (4.52 * US, 0.0), (STOP, 0.0)]
+    figures, _ = measure(tmp_path, cb=cb)
+    assert figures["s4_vgs_reg_v"] == pytest.approx(2.7, abs=1e-6)
+    assert figures["s3_vgs_reg_v"] == pytest.approx(2.4, abs=1e-6)
+    assert figures["cb_min_run_v"] == pytest.approx(-0.9, abs=1e-6)
+    assert figures["cb_min_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_gate_above_rail_counts(tmp_path):
+    # g4 overshooting to 2.2 V while cb sits at vout makes gate to ground the worst
+    g4 = spiked([(0.0, VIN), (STOP, VIN)], [(4.0 * US, 2.2)])
+    figures, _ = measure(tmp_path, g4=g4)
+    assert figures["s4_vgd_reg_v"] == pytest.approx(2.2, abs=1e-6)
+    assert figures["s4_vgs_reg_v"] == pytest.approx(2.7, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(30e-3, 20e-3), (20e-3, 30e-3)])
+def test_pin_peak_either_order(tmp_path, first, second):
+    ipin = spiked([(0.0, 0.6e-3), (STOP, 0.6e-3)], [(0.4 * US, 50e-3), (2.5 * US, first), (4.5 * US, second)])
+    figures, _ = measure(tmp_path, ipin=ipin)
+    assert figures["ipin_peak_reg_ma"] == pytest.approx(30, abs=1e-6)
+    assert figures["ipin_peak_wake_ma"] == pytest.approx(50, abs=1e-6)
 
 
 @pytest.mark.parametrize("first, second", [(-0.6, -0.3), (-0.3, -0.6)])
 def test_cb_min_either_order(tmp_path, first, second):
     cb = [(0.0, 0.0), (0.3 * US, 0.0), (0.31 * US, first), (0.32 * US, 0.0),
           (0.6 * US, 0.0), (0.61 * US, second), (0.62 * US, 0.0), (STOP, 0.0)]
-    assert measure(tmp_path, cb=cb)[0]["cb_min_v"] == pytest.approx(-0.6, abs=1e-6)
+    figures, _ = measure(tmp_path, cb=cb)
+    assert figures["cb_min_v"] == pytest.approx(-0.6, abs=1e-6)
+    assert figures["s4_vgs_wake_v"] == pytest.approx(2.4, abs=1e-6)
 
 
 @pytest.mark.parametrize("trough", [TROUGHS[4], TROUGHS[20]])
@@ -209,9 +295,10 @@ def test_no_enable(tmp_path):
         measure(tmp_path, en=[(0.0, 0.0), (STOP, 0.0)])
 
 
-def test_missing_column(tmp_path):
+@pytest.mark.parametrize("column", ["ibias", "ct", "g1", "g2", "g3", "g4"])
+def test_missing_column(tmp_path, column):
     signals = case()
-    del signals["ibias"]
+    del signals[column]
     with pytest.raises(wave.MeasureError):
         converter.measure_run(wave.read(write(tmp_path, signals)))
 
