@@ -4,41 +4,71 @@
 * each load is the switch gate plus 60 fF of gate wire along the array
 * every pfet is 0.18 um long because the 0.15 um bin leaks about 100 nA/um at ff_hot, and the g2 to g4 pfets are off in power-down
 * fingers stay at 7 um or more because ngspice bins by the total width but evaluates the bin at the finger width
+* s1 and s2 switch only inside s3 and s4, so a ct switch never moves while cb floats
+* a ct switch that turns off while cb floats lifts ct and cb together by its channel charge, 0.13 V above vin at ff_hot
+* at 1.98 V a switch with vin across its gate has no margin, so g1 and g2 are lifted a little off vss before their last stage moves
 
 * g1, three stages, so g1 is low while ph1 is high
 * 2, 9 and 38 units, taper 4.5 into about 370 fF
-xg1an g1_1 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the first nfet is 0.55 um long to delay only the falling edge, so s1 turns on after s3 and the input current rises with s1's gate
+xg1an g1_1 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xg1ap g1_1 PH1 VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xg1bn g1_2 g1_1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
 xg1bp g1_2 g1_1 VIN VIN sky130_fd_pr__pfet_01v8 w=7.56 l=0.18 ad=2.1924 as=2.1924 pd=15.7 ps=15.7
 xg1cn G1 g1_2 VSS VSS sky130_fd_pr__nfet_01v8 w=15.96 l=0.15 ad=4.6284 as=4.6284 pd=32.5 ps=32.5
 xg1cp G1 g1_2 VIN VIN sky130_fd_pr__pfet_01v8 w=31.92 l=0.18 nf=4 ad=9.2568 as=9.2568 pd=66.16 ps=66.16
+* lift, so the last stage's edge can't kick g1 below vss while s1 still has vin across its gate
+xg1lift VIN g1_1 G1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* g2, two stages
-* 3.5 and 16 units, taper 4.6 into about 180 fF
-xg2an g2_1 PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.47 l=0.15 ad=0.4263 as=0.4263 pd=3.52 ps=3.52
-xg2ap g2_1 PH2 VIN VIN sky130_fd_pr__pfet_01v8 w=2.94 l=0.18 ad=0.8526 as=0.8526 pd=6.46 ps=6.46
-xg2bn G2 g2_1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xg2bp G2 g2_1 VIN VIN sky130_fd_pr__pfet_01v8 w=13.44 l=0.18 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+* g2, four stages, two more than g4, so s2 turns on after s4 has pulled ct down
+* 1, 2, 4.5 and 16 units into about 180 fF, the first nfet 0.55 um long to delay only the rising edge
+xg2an g2_1 PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg2ap g2_1 PH2 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg2bn g2_2 g2_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg2bp g2_2 g2_1 VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xg2cn g2_3 g2_2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
+xg2cp g2_3 g2_2 VIN VIN sky130_fd_pr__pfet_01v8 w=3.78 l=0.18 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+xg2dn G2 g2_3 VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xg2dp G2 g2_3 VIN VIN sky130_fd_pr__pfet_01v8 w=13.44 l=0.18 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+* lift against the kick of the last stage
+xg2lift VIN g2_2 G2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* holds g2 30 to 40 mV up from the end of the series phase until s3 is off, because s1's turn-off charge lifts ct 13 mV over vin at ff_hot
+* the stack conducts only while g1_1 is high and g3 is still high, so it draws nothing at rest or in power-down
+xg2holda VIN G3 g2_hold VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg2holdb g2_hold g1_1 G2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* g3, two stages
-* 5 and 22 units, taper 4.4 into about 240 fF
-xg3an g3_1 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xg3ap g3_1 PH1 VIN VIN sky130_fd_pr__pfet_01v8 w=4.2 l=0.18 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xg3bn G3 g3_1 VSS VSS sky130_fd_pr__nfet_01v8 w=9.24 l=0.15 ad=2.6796 as=2.6796 pd=19.06 ps=19.06
-xg3bp G3 g3_1 VIN VIN sky130_fd_pr__pfet_01v8 w=18.48 l=0.18 nf=2 ad=5.3592 as=5.3592 pd=38.12 ps=38.12
+* g3, four stages, one more than g1, so s3 turns off after s1
+* 1, 2, 5 and 22 units into about 240 fF, the second nfet 0.55 um long to delay only the falling edge
+xg3an g3_1 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg3ap g3_1 PH1 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg3bn g3_2 g3_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg3bp g3_2 g3_1 VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xg3cn g3_3 g3_2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xg3cp g3_3 g3_2 VIN VIN sky130_fd_pr__pfet_01v8 w=4.2 l=0.18 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xg3dn G3 g3_3 VSS VSS sky130_fd_pr__nfet_01v8 w=9.24 l=0.15 ad=2.6796 as=2.6796 pd=19.06 ps=19.06
+xg3dp G3 g3_3 VIN VIN sky130_fd_pr__pfet_01v8 w=18.48 l=0.18 nf=2 ad=5.3592 as=5.3592 pd=38.12 ps=38.12
 
-* g4, two stages
-* 2.5 and 10.5 units, taper 4.2 into about 115 fF
-xg4an g4_1 PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xg4ap g4_1 PH2 VIN VIN sky130_fd_pr__pfet_01v8 w=2.1 l=0.18 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xg4bn G4 g4_1 VSS VSS sky130_fd_pr__nfet_01v8 w=4.41 l=0.15 ad=1.2789 as=1.2789 pd=9.4 ps=9.4
-xg4bp G4 g4_1 VIN VIN sky130_fd_pr__pfet_01v8 w=8.82 l=0.18 ad=2.5578 as=2.5578 pd=18.22 ps=18.22
+* g4, two stages into a source follower, so g4 stops about a threshold below vin
+* s4's gate then stays within vin of cb while the transfer pulls cb below vss
+* 3 units into the pull-down and the second stage, 3 units into the follower
+* g4 reaches 0.93 V at ss_cold, 1.2 V at tt and 1.49 V at ff_hot 2 ns after ph2, then creeps up in weak inversion
+xg4an g4_1 PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xg4ap g4_1 PH2 VIN VIN sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xg4bn g4_2 g4_1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xg4bp g4_2 g4_1 VIN VIN sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xg4down G4 g4_1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xg4up VIN g4_2 G4 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 cw_g1_1 g1_1 VSS 2f
 cw_g1_2 g1_2 VSS 4f
-cw_g2_1 g2_1 VSS 3f
-cw_g3_1 g3_1 VSS 3f
-cw_g4_1 g4_1 VSS 2f
+cw_g2_1 g2_1 VSS 1f
+cw_g2_2 g2_2 VSS 1f
+cw_g2_3 g2_3 VSS 2f
+cw_g2_hold g2_hold VSS 0.5f
+cw_g3_1 g3_1 VSS 1f
+cw_g3_2 g3_2 VSS 1f
+cw_g3_3 g3_3 VSS 2f
+cw_g4_1 g4_1 VSS 3f
+cw_g4_2 g4_2 VSS 3f
 
 .ends drivers

@@ -17,7 +17,8 @@ xs2 CT G2 VOUT VOUT sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=15 ad=34.8 as=34
 xs3 CB G3 VOUT VSS sky130_fd_pr__nfet_01v8_lvt w=186 l=0.15 nf=24 ad=53.94 as=53.94 pd=385.92 ps=385.92
 
 * s4, parallel phase, cb to vss
-* full gate drive, a little wider than 18 ohm needs because s4 alone gets worse when hot
-xs4 CB G4 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
+* low threshold because its gate stops a follower threshold below vin, 15 ohm at ss_cold
+* the transfer pulls cb below vss by its current times this resistance, which adds to the gate drive across the oxide
+xs4 CB G4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7
 
 .ends power_stage
