@@ -2,7 +2,7 @@ CONFIG := signoff/leira.toml
 BENCH ?= converter
 CORNER ?= tt
 
-.PHONY: all run test bench rtl setup clean plots
+.PHONY: all run test bench rtl setup clean plots layout layout-plots
 
 all: run
 
@@ -17,6 +17,22 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s sequencer_cosim -o $@ $^
+
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := comparator hyst_mirror
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# magic keeps going after a script error, so a missing gds is the failure
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/$*.log 2>&1
+	test -f $@ || (tail -20 build/layout/$*.log; false)
+
+layout-plots: layout
+	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/comparator.gds doc/img/comparator_layout.png
+	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/hyst_mirror.gds doc/img/hyst_mirror_layout.png
 
 run: setup rtl
 	signoff sim $(CONFIG) converter --corner tt

@@ -44,10 +44,4 @@ xbit1b leg1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 xswitch0 ITH HYST0 leg0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswitch1 ITH HYST1 leg1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-* the gate line runs past all 30 units
-cw_vbn VBN VSS 8f
-cw_leg0 leg0 VSS 1f
-cw_leg1 leg1 VSS 1f
-
 .ends hyst_mirror
