@@ -34,13 +34,13 @@ layout-plots: layout
 	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/comparator.gds doc/img/comparator_layout.png
 	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/hyst_mirror.gds doc/img/hyst_mirror_layout.png
 
-run: setup rtl
+run: setup rtl layout
 	signoff sim $(CONFIG) converter --corner tt
 
-bench: setup rtl
+bench: setup rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: setup rtl
+test: setup rtl layout
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 	@echo "== signoff/pending"
