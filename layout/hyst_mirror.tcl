@@ -85,9 +85,12 @@ set rows {
     {x d b d b d b b d b d x}
 }
 set drain_net {d IBIAS b IBP f ITH l0 leg0 l1 leg1 x VSS}
+# tracks under each row, nearest first; a - leaves a slot empty
+# ith, which jumps as the comparator's hysteresis pair switches, runs last, away from ibp, so
+# that it kicks the comparator's bias line little
 set channel_nets {
     {VSS IBIAS IBP}
-    {VSS IBIAS IBP ITH leg0 leg1}
+    {VSS IBIAS IBP - leg0 - leg1 - ITH}
     {VSS IBIAS IBP}
 }
 set columns 12
