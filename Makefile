@@ -31,7 +31,7 @@ build/layout/%.gds: layout/%.tcl
 	test -f $@ || (tail -20 build/layout/$*.log; false)
 
 layout-plots: layout
-	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/comparator.gds doc/img/comparator_layout.png
+	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/comparator.gds doc/img/comparator_layout.png --width 800
 	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/hyst_mirror.gds doc/img/hyst_mirror_layout.png
 
 run: setup rtl layout

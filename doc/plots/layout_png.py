@@ -6,8 +6,6 @@ import sys
 
 import klayout.lay as lay
 
-HIDDEN = {"areaid", "boundary", "pr", "text", "label", "pin", "prBndry"}
-
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -27,10 +25,12 @@ def main():
     view.load_layout(args.gds, True)
     view.load_layer_props(properties)
     view.max_hier()
-    view.zoom_fit()
 
+    # a margin, so that the port labels at the edges stay in the picture
     bbox = view.active_cellview().cell.dbbox()
-    height = max(200, int(args.width * bbox.height() / bbox.width()))
+    bbox = bbox.enlarged(0.04 * max(bbox.width(), bbox.height()))
+    view.zoom_box(bbox)
+    height = int(args.width * bbox.height() / bbox.width())
     view.save_image(args.png, args.width, height)
 
 
