@@ -77,12 +77,12 @@ proc extent {def types} {
 # devices: kit cells with one row of gate contacts, at the top, or at the bottom for a flipped row
 
 set cells [dict create]
-proc device_cell {type w l nf flip} {
+proc device_cell {type w l nf flip {options {}}} {
     global cells
-    set key [list $type $w $l $nf $flip]
+    set key [list $type $w $l $nf $flip $options]
     if {![dict exists $cells $key]} {
         set def [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf guard 0 \
-            topc [expr {!$flip}] botc $flip]
+            topc [expr {!$flip}] botc $flip {*}$options]
         lassign [extent $def {ndiff,pdiff,ndiffc,pdiffc,allfets}] x1 y1 x2 y2
         lassign [extent $def pc] - gate_y1 - gate_y2
         dict set cells $key [dict create def $def x1 $x1 y1 $y1 x2 $x2 y2 $y2 \
@@ -92,7 +92,7 @@ proc device_cell {type w l nf flip} {
 }
 
 # a row of devices with their diffusion bottoms on y: each entry is
-#   name type w l nf {diffusion nets, left to right} {gate nets} gap
+#   name type w l nf {diffusion nets, left to right} {gate nets} gap {generator options}
 # and diffusions of "=" mark a dummy, whose gates and diffusions all go to the row's rail
 # drains and sources go to the channel on the diffusion side, gates to the one on the contact side
 # each connection is kept as a point inside the shape that it leaves
@@ -105,8 +105,8 @@ proc row {row_name x y rail devices diffusion_channel gate_channel {flip 0}} {
     set top [expr {[dict exists $row_top $row_name] ? [dict get $row_top $row_name] : -1e9}]
     set bottom [expr {[dict exists $row_bottom $row_name] ? [dict get $row_bottom $row_name] : 1e9}]
     foreach entry $devices {
-        lassign $entry name type w l nf diffusions gates gap
-        set geometry [device_cell $type $w $l $nf $flip]
+        lassign $entry name type w l nf diffusions gates gap options
+        set geometry [device_cell $type $w $l $nf $flip $options]
         dict with geometry {}
         set origin_x [expr {$x - $x1}]
         set origin_y [expr {$y - $y1}]
@@ -198,13 +198,16 @@ set left_x [expr {$ring_x1 + 1.0}]
 # input pair at the bottom, flipped so that its drains rise into the channel under the nmos row,
 # abba in two-finger halves on shared drains, four fingers a side (w=15 each), dummies and tail
 # taps at its ends
+# metal1 covers only the top fifth of the nd and n1 strips (the generator's odd strips), because
+# over the whole strip it added 1.7 fF to each against the tail strips; in the load and the array
+# metal1 likewise covers only the ends that the wiring leaves from
 
 set pair_w 15
 set pair_l 1
 set pair [list \
     [list xdummy_pair0 pfet_01v8_lvt $pair_w $pair_l 1 = {} 0.6] \
     [list xpair pfet_01v8_lvt $pair_w $pair_l 8 {tail nd tail n1 tail n1 tail nd tail} \
-        {INP INP INM INM INM INM INP INP} 0.6] \
+        {INP INP INM INM INM INM INP INP} 0.6 {viasrc -20}] \
     [list xdummy_pair1 pfet_01v8_lvt $pair_w $pair_l 1 = {} 0] \
 ]
 set top [channel pair_gates [expr {$vss_y1 + 1.1}] {INP INM}]
@@ -233,7 +236,7 @@ set load_l 0.5
 set loads [list \
     [list xdummy_load0 nfet_01v8 $load_w $load_l 1 = {} 0.5] \
     [list xload nfet_01v8 $load_w $load_l 8 {nd nd_mid VSS n1_mid n1 n1_mid VSS nd_mid nd} \
-        {nd nd nd nd nd nd nd nd} 0.5] \
+        {nd nd nd nd nd nd nd nd} 0.5 {viasrc +30 viadrn +30}] \
     [list xdummy_load1 nfet_01v8 $load_w $load_l 1 = {} 0] \
 ]
 set load_x2 [row nmos [expr {$left_x + 0.6}] $row_y VSS $loads nmos nmos_gates]
@@ -259,17 +262,18 @@ set vss_y2 [expr {$top + 0.8}]
 # the bottom row
 # drains: b bias (IBP), t tail, s second-stage load (n2); every drain strip serves the two units
 # beside it, except the one at a row's end, which serves one
-# the second-stage load sits in the middle of the row nearest the second stage, the bias pair in
-# the middle of the array, and the rows alternate their single-unit end
+# the second-stage load sits at the right of the bottom row, over the second stage and next to the
+# output pull-up, which keeps n2 short; the bias pair is in the middle of the array, and the rows
+# alternate their single-unit end
 
 set unit_w 2
 set unit_l 1
 set array_rows {
-    {t s s s s s t b}
-    {b t t t b t t t}
-    {t t t t t t t b}
+    {b t t s s s s s}
+    {t t t b t t t b}
+    {b t t t t t t t}
 }
-set end_at_left {0 1 0}
+set end_at_left {1 0 1}
 set drain_net {b IBP t tail s n2}
 set small_pmos {
     {xoutp pfet_01v8_hvt 1.5 0.15 1 {PUMP VIN} n2 1.0}
@@ -293,7 +297,8 @@ foreach drains $array_rows left $end_at_left {
     set gates [lrepeat [expr {[llength $diffusions] - 1}] IBP]
     set devices [list \
         [list xdummy_array${row_index}a pfet_01v8 $unit_w $unit_l 2 = {} 0.5] \
-        [list xarray$row_index pfet_01v8 $unit_w $unit_l [llength $gates] $diffusions $gates 0.5] \
+        [list xarray$row_index pfet_01v8 $unit_w $unit_l [llength $gates] $diffusions $gates 0.5 \
+            {viasrc +25 viadrn +25}] \
         [list xdummy_array${row_index}b pfet_01v8 $unit_w $unit_l 2 = {} 1.0] \
     ]
     set nets {IBP VIN tail}

@@ -1,0 +1,51 @@
+# Layout of hyst_mirror and the comparator
+
+Both cells are drawn by one Tcl script each in layout/, which places devices from the kit's Magic generators (sky130A.tcl) and paints straight wires between them by coordinates. `make layout` runs the scripts in batch Magic and writes build/layout/hyst_mirror.gds and build/layout/comparator.gds. Every device is generated with `guard 0` and one row of gate contacts. Its drains and sources leave on metal1 to horizontal metal2 tracks in a channel on the diffusion side, and its gates leave to a channel on the contact side. Fingers on one gate net share a metal1 rail. In the comparator, vertical metal3 trunks join the channels of a net. Dummies have their gates strapped to every contact on metal1 and go to the local rail, so LVS drops them.
+
+## hyst_mirror
+
+The 30 units (nfet_01v8, w=1 um, l=4 um) stand in three rows of twelve slots. Each row has a dummy at both ends. The map is point symmetric about the centre of the array, apart from one diode unit and one IBP unit, which take a mirrored pair of slots next to the centre because each group has 13 units.
+
+| Row | Slots, left to right |
+|---|---|
+| top | x d b d b d b b d b d x |
+| middle | x b d b l1 f l0 l1 b d b x |
+| bottom | x d b d b d d b d b d x |
+
+Here d is a diode unit (IBIAS), b an IBP unit, f the fixed unit (ITH), l0 the bit0 unit, l1 a bit1 unit and x a dummy. The fixed and bit0 units take the two centre slots of the middle row, and the bit1 units stand on either side of them.
+
+Each row's gates share a metal1 rail that crosses the left dummy on metal2 to a VBN spine. The IBIAS spine stands beside it, and the gate tie (res_high_po, w=0.35 um, l=3.5 um) between the spines and the left side of the ring. The IBP spine is at the right, followed by the two code switches, whose drains are on the ITH track of the middle channel. ITH runs last in that channel with empty slots above it, away from IBP. A p-tap ring with metal1 on VSS surrounds the cell.
+
+| Port | Layer | Place |
+|---|---|---|
+| VSS | metal1 | the ring |
+| IBIAS, VBN | metal2 | left edge |
+| IBP, ITH, HYST0, HYST1 | metal2 | right edge |
+
+## comparator
+
+From the bottom up, the cell holds the input pair, its drain channel, the NMOS row and its gate channel, all inside a p-tap ring on VSS, and then the PMOS array and the small PMOS inside an n-well ring on VIN.
+
+The input pair (pfet_01v8_lvt, l=1 um) is one row of eight fingers of w=15 um, INP INP INM INM INM INM INP INP, so that each side has four fingers on two drain strips (nd and n1) and all other strips are the tail. One dummy finger on the tail stands at each end, and an n-tap strip on the tail beyond it. The pair has its own n-well, apart from the VIN well. Its gate contacts are at the bottom, so its drains rise straight into the channel under the NMOS row.
+
+The NMOS mirror load is one row of eight fingers (w=3 um, l=0.5 um), all gates on nd, ordered loadp, loadp_low, loadm_low, loadm, loadm, loadm_low, loadp_low, loadp. The two series devices of each side share their middle strip, and n1 is the single centre strip. A dummy on VSS stands at each end. The hysteresis pair, second stage, clamps, output inverters and power-down clamps follow in the same row to the right.
+
+The PMOS array holds the bias, tail and second-stage load units (pfet_01v8, w=2 um, l=1 um), three rows of fifteen fingers that share diffusion, with a two-finger dummy on VIN at each end. Each drain strip serves the two units beside it, except the strip at a row's end, which serves one. The rows alternate their single-unit end.
+
+| Row | Drain strips, left to right |
+|---|---|
+| top | t t t t t t t b, single unit at the right |
+| middle | b t t t b t t t, single unit at the left |
+| bottom | t s s s s s t b, single unit at the right |
+
+Here t is a tail strip, s a second-stage load strip (n2) and b a bias strip (IBP). The second-stage load sits in the middle of the row nearest the second stage, and the bias pair in the middle of the array. The output pull-ups and the power-down switches of IBP and n2 stand beside the bottom row, above the second stage.
+
+Every net that spans more than one channel has a metal3 trunk at the median of its connections. n1, nd and n2 have empty slots beside their tracks and take the slot nearest their devices, because their capacitance sets the delay (see the note on the comparator's wiring).
+
+| Port | Layer | Place |
+|---|---|---|
+| VIN | metal1 | the n-well ring |
+| VSS | metal1 | the p-tap ring |
+| INP, INM | metal2 | left edge, under the pair |
+| PUMP, PUMPB, ITH, PD | metal2 | right edge, at the NMOS row |
+| IBP, PDB | metal2 | right edge, at the bottom PMOS row |
