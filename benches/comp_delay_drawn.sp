@@ -105,7 +105,7 @@ set wr_vecnames
 set numdgt=12
 
 * ramp run
-tran 10n 1344u 0 200n
+tran 10n 1344u 0 20n
 let inm = v(inm)
 let vref = v(vref)
 let pump = v(pump)

@@ -34,13 +34,13 @@ The PMOS array holds the bias, tail and second-stage load units (pfet_01v8, w=2 
 
 | Row | Drain strips, left to right |
 |---|---|
-| top | t t t t t t t b, single unit at the right |
-| middle | b t t t b t t t, single unit at the left |
-| bottom | t s s s s s t b, single unit at the right |
+| top | b t t t t t t t, single unit at the left |
+| middle | t t t b t t t b, single unit at the right |
+| bottom | b t t s s s s s, single unit at the left |
 
-Here t is a tail strip, s a second-stage load strip (n2) and b a bias strip (IBP). The second-stage load sits in the middle of the row nearest the second stage, and the bias pair in the middle of the array. The output pull-ups and the power-down switches of IBP and n2 stand beside the bottom row, above the second stage.
+Here t is a tail strip, s a second-stage load strip (n2) and b a bias strip (IBP). The bias pair sits in the middle of the array. The second-stage load takes the right of the bottom row, next to the output pull-ups and the power-down switches of IBP and n2, which stand beside that row above the second stage. This keeps n2 short, and its ratio to the tail matters only through the second stage's trip, which the first stage's gain divides.
 
-Every net that spans more than one channel has a metal3 trunk at the median of its connections. n1, nd and n2 have empty slots beside their tracks and take the slot nearest their devices, because their capacitance sets the delay (see the note on the comparator's wiring).
+Every net that spans more than one channel has a metal3 trunk at the median of its connections. n1, nd and n2 have empty slots beside their tracks and take the slot nearest their devices, because their capacitance sets the delay (see the note on the comparator's wiring). For the same reason metal1 covers only the connected end of the pair's drain strips and of the load and array strips, and local interconnect carries the rest of each strip.
 
 | Port | Layer | Place |
 |---|---|---|
