@@ -2,7 +2,7 @@ CONFIG := signoff/leira.toml
 BENCH ?= converter
 CORNER ?= tt
 
-.PHONY: all run test bench rtl setup clean plots crossings mismatch
+.PHONY: all run test bench rtl setup clean plots layout layout-plots crossings mismatch
 
 all: run
 
@@ -18,16 +18,32 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s sequencer_cosim -o $@ $^
 
-run: setup rtl
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := comparator hyst_mirror
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# magic keeps going after a script error, so a missing gds is the failure
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/$*.log 2>&1
+	test -f $@ || (tail -20 build/layout/$*.log; false)
+
+layout-plots: layout
+	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/comparator.gds doc/img/comparator_layout.png --width 800
+	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/hyst_mirror.gds doc/img/hyst_mirror_layout.png
+
+run: setup rtl layout
 	signoff sim $(CONFIG) converter --corner tt
 
-bench: setup rtl
+bench: setup rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # every configuration runs, and the target fails if any of them failed
-test: setup rtl
+test: setup rtl layout
 	python3 -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
@@ -40,12 +56,12 @@ plots: run
 	python3 doc/plots/converter_waves.py build/signoff/leira.sim.converter/spec/converter/tt/converter.dat doc/img/converter_tt.png --title "converter at tt, schematic"
 
 # outside CI: every bench once at each crossing of the ranges, one run at a time
-crossings: setup rtl
+crossings: setup rtl layout
 	sweeps/crossings.sh comp_hyst comp_delay comp_offset comp_icmr comp_current powerdown seq_restart converter
 	python3 -m sweeps.crossings_table build/crossings doc/crossings.rst
 
 # outside CI: 200 seeded mismatch samples of the offset bench, two at a time
-mismatch: setup
+mismatch: setup layout
 	sweeps/logged.sh build/mismatch/comp_offset.log \
 	  signoff sim $(CONFIG) comp_offset --corner tt --samples 200 -j 2 --out build/mismatch/signoff
 	python3 -m sweeps.mismatch build/mismatch/comp_offset.log build/mismatch/signoff/spec/comp_offset tt doc/mismatch.rst
