@@ -109,13 +109,4 @@ xoffn1 n1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xoffnd nd PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xofftail tail PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads
-* the tail runs along both 60 um input devices and out to the high clamp
-cw_tail tail VSS 6f
-cw_n1 n1 VSS 4f
-cw_nd nd VSS 4f
-cw_n2 n2 VSS 3f
-cw_n1_mid n1_mid VSS 0.5f
-cw_nd_mid nd_mid VSS 0.5f
-
 .ends comparator
