@@ -28,7 +28,7 @@ def main():
 
     # a margin, so that the port labels at the edges stay in the picture
     bbox = view.active_cellview().cell.dbbox()
-    bbox = bbox.enlarged(0.04 * max(bbox.width(), bbox.height()))
+    bbox = bbox.enlarged(0.08 * max(bbox.width(), bbox.height()))
     view.zoom_box(bbox)
     height = int(args.width * bbox.height() / bbox.width())
     view.save_image(args.png, args.width, height)

@@ -12,4 +12,12 @@ Fix:
 - The second-stage load takes the end of the bottom array row next to the output pull-up.
 - Metal1 covers only the connected end of the long strips of the pair, the load and the array. On the pair this removed 1.7 fF from each of n1 and nd against the tail.
 
-These changes brought the wiring to 14 fF on n1, 17 fF on nd and 11 fF on n2 (scratch extraction with the sizes of commit 1f560f2).
+These changes brought the wiring to 14.2 fF on n1, 16.8 fF on nd and 11.0 fF on n2. The delay row then holds at every corner, and so does the converter's loop_delay on the extracted cells, though with only 0.2 ns to spare.
+
+| Corner | delay_ns (ns) | upper12_ns (ns) |
+|---|---|---|
+| tt | 4.00 | 3.73 |
+| ss_cold | 7.48 | 2.70 |
+| ff_hot | 5.04 | 4.80 |
+
+Figures from the drawn bench in `signoff run signoff/comparator.toml`, on the extracted comparator and hyst_mirror with the comparator sizes of commit c02746c. The converter's loop_delay row (upper12_ns at ff_hot, at most 5 ns) read 4.80 ns in `signoff sim signoff/leira.toml comp_delay --corner ff_hot` on the same extracted cells.

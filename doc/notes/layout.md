@@ -49,3 +49,12 @@ Every net that spans more than one channel has a metal3 trunk at the median of i
 | INP, INM | metal2 | left edge, under the pair |
 | PUMP, PUMPB, ITH, PD | metal2 | right edge, at the NMOS row |
 | IBP, PDB | metal2 | right edge, at the bottom PMOS row |
+
+## Results
+
+| Cell | Area (um²) | Wiring (fF) | DRC | LVS |
+|---|---|---|---|---|
+| hyst_mirror | 1235 | 115.5 | no violation | 33 devices and 7 ports match |
+| comparator | 2179 | 257.3 | no violation | 65 devices and 10 ports match |
+
+DRC covers both the KLayout deck and Magic's full rules. The figures come from `signoff run signoff/comparator.toml` on the extracted layouts, as do the delays in the note on the comparator's wiring. `make layout-plots` draws doc/img/hyst_mirror_layout.png and doc/img/comparator_layout.png from the GDS.
