@@ -257,7 +257,7 @@ set right_x [row nmos $small_x $row_y VSS $small_nmos nmos nmos_gates]
 set top [channel nmos_gates [expr {[dict get $row_top nmos] + 0.4}] {n2 - n1 - nd tail PD PUMPB PUMP}]
 set vss_y2 [expr {$top + 0.8}]
 
-# band t: pmos array on ibp, one unit (w=2 l=1) a finger, units sharing diffusion with their
+# pmos array on ibp, one unit (w=2 l=1) a finger, units sharing diffusion with their
 # neighbours, three rows of 15 with two-finger dummies at their ends, and the small pmos beside
 # the bottom row
 # drains: b bias (IBP), t tail, s second-stage load (n2); every drain strip serves the two units
