@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (D1 and D2). Each finding below gives the failing case, its severity, the fix (or the reason for none) and the run that covers it, with what that run showed at tt. Figures are from the schematic, from one run of `signoff run signoff/leira.toml` in CI on a clean clone of commit bc33b18 unless the last column says otherwise.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (D1 and D2). A review of the first landing found three more (L1 to L3). Each finding below gives the failing case, its severity, the fix (or the reason for none) and the run that covers it, with what that run showed. Figures are from one run of `bash .ci/run` (`make test`, which runs `signoff run` on signoff/leira.toml and signoff/comparator.toml) on a clean clone of commit a2f00fd, unless the last column says otherwise. In that run the comparator and hyst_mirror are simulated from their extracted layouts and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -15,23 +15,23 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R1
      - An input pair of 8 um² a device gives an offset sigma of 5.4 mV before the load, against 4 mV.
      - blocks offset_sigma
-     - Each pfet_01v8_lvt input device has 40 um² of gate (W = 40 um, L = 1 um) and the NMOS load 4 um² a side.
-     - comp_offset, 30 seeded samples: sigma 3.48 mV (limit 4 mV). A 200-sample run for the datasheet has not been made yet.
+     - Each pfet_01v8_lvt input device has 60 um² of gate (W = 60 um, L = 1 um) and the NMOS load 6 um² a side. The pair was 40 um² until the tail's headroom was mended (L1), which gave 3.48 mV over 30 samples.
+     - comp_offset, 30 seeded samples at tt: sigma 2.21 mV (limit 4 mV). `make mismatch`, 200 samples, is recorded in doc/mismatch.rst.
    * - R2
      - With a fixed bench bias the first stage alone takes about 10 ns at ss_cold and at ff_hot.
      - blocks delay
-     - The first-stage output is clamped near the second stage's threshold, so it swings a few hundred mV and not rail to rail, and the tail was raised to 30 uA with a 10 uA second stage (49.5 uA in all at code 11, against 60 uA).
-     - comp_delay at every corner: delay 2.36 ns at tt, 4.58 ns at ss_cold, 2.79 ns at ff_hot (limit 10 ns).
+     - The first-stage output is clamped near the second stage's threshold, so it swings a few hundred mV and not rail to rail, and the tail was raised to 30 uA with a 10 uA second stage (49.7 uA in all at code 11 at tt, against 60 uA).
+     - comp_delay at every corner, extracted comparator: delay 3.99 ns at tt, 7.47 ns at ss_cold, 5.03 ns at ff_hot (limit 10 ns). The drawn core alone (signoff/comparator.toml, row delay_drawn) gives 4.00, 7.48 and 5.04 ns. At the slow-and-hot crossing the delay is given in doc/crossings.rst.
    * - R3
      - An upper-trip crossing late in the parallel phase lets a second pump cycle through, and the ripple grows to 77 to 87 mV at ff_hot.
      - risks ripple
      - PUMP must fall within 5 ns of a crossing with 12 mV of overdrive at ff_hot (row loop_delay). The converter bench prints the most clock pulses in a burst.
-     - ripple row and pulses_max of the converter bench: ripple 35.9 mV and one pulse a burst at tt. The 12 mV step gives 2.68 ns at ff_hot (row loop_delay, limit 5 ns). The loop's own slow rise is slower than a step, so comp_delay also prints ramp_upper_ns (3.11 ns at tt, 4.13 ns at ff_hot). At 1.62 V one cycle does not reach the upper trip and bursts have up to 3 pulses, with 35.4 mV of ripple.
+     - ripple row and pulses_max of the converter bench: 37.0 mV and one pulse a burst at tt, 50.1 mV and one pulse at ff_hot. The 12 mV step gives 4.80 ns at ff_hot with the extracted comparator (row loop_delay, limit 5 ns), against 3.27 ns on its schematic, so the margin is thin. The loop's own slow rise gives ramp_upper_ns of 4.92 ns at tt and 6.28 ns at ff_hot, and at ff_hot with VIN at 1.8 V two pulses appear in a burst (49.8 mV). At 1.62 V one cycle does not reach the upper trip and bursts have up to 3 pulses, with 37.1 mV of ripple.
    * - R4
      - A bench bias mirror whose reference leg runs from VIN is counted in the power-down current.
      - blocks powerdown_current
      - The reference leg has its own bench supply. Only the output leg is counted with the VIN pin, and the bench prints the IBIAS pin current beside the total.
-     - powerdown bench at ff_hot: 0.106 uA in all, of which 0.08 nA at the IBIAS pin (limit 5 uA).
+     - powerdown bench at ff_hot: 0.236 uA in all (limit 5 uA), up from 0.106 uA before the driver change of L2.
    * - R5
      - The bench clock toggles the sequencer in power-down, and d_cosim hides that power.
      - blocks powerdown_current, hides logic power
@@ -40,22 +40,22 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R6
      - The locked configuration is of kind models and runs no DRC, LVS or extraction.
      - makes drawn-block checks impossible
-     - The drawn comparator and hyst_mirror get signoff/comparator.toml of kind analog. Not built yet, and listed in signoff/pending.
-     - not run (no layout yet)
+     - The comparator and hyst_mirror are drawn in Magic by layout/comparator.tcl and layout/hyst_mirror.tcl, and signoff/comparator.toml of kind analog holds them with the drawn comp_delay bench. signoff/leira.toml gives both cells their layouts, so every row runs on their extraction.
+     - signoff/comparator.toml: DRC clean in KLayout's deck and Magic's full rules, LVS match, delay_drawn met at every corner (SIGNOFF PASS). The planted layout fault (an IBP unit drawn as a diode unit) is caught by LVS.
    * - R7
      - Fault reruns of converter rows would push CI past its time.
      - risks the CI time
      - Circuit faults aim at comparator benches, except the one that moves the model. One converter run is timed.
-     - converter run at tt: 182 s for one converter run at tt, and 4 min 43 s for the whole of CI on 8 cores, with no fault yet.
+     - The whole of CI took 711 s on 8 cores, with the two faults. One converter run took 278 s at tt and 358 s at ss_cold, against a target of 4 minutes, while the crossing and mismatch sweeps ran on the same machine.
    * - R8
      - During wake-up the first parallel phases pull CB below VSS until the junctions of S3 and S4 clamp it.
      - minor, silicon hazard
-     - The converter bench prints the lowest CB during wake-up. The drawn power stage needs an n-well guard ring at VIN around S3, S4 and CB.
-     - cb_min_v of the converter bench: -0.78 V at tt, -0.68 V at ss_cold and -0.85 V at ff_hot, deeper than the planned -0.65 V.
+     - The converter bench prints the lowest CB during wake-up and over the whole run. The drawn power stage needs an n-well guard ring at VIN around S3, S4 and CB.
+     - cb_min_v of the converter bench: -0.55 V at tt, -0.55 V at ss_cold and -0.56 V at ff_hot, both in wake-up and over the run, after the driver change of L2 (-0.78, -0.68 and -0.85 V before).
    * - R9
      - 1.98 V is 30 mV past the kit's stated model range of 0 to 1.95 V.
      - minor, caveat
-     - The datasheet states the caveat beside every ff_hot figure. No node goes beyond 0 to VIN.
+     - The datasheet states the caveat beside every ff_hot figure. The first landing also said that no node goes beyond 0 to VIN, which was wrong: CT reached 1.92 V at tt and 2.11 V with VIN at 1.98 V, and CB went below VSS in every parallel phase (L2).
      - not a run
    * - D1
      - With the converter run locked to one clock phase, every upper-trip crossing can fall where one cycle suffices, so the double pulse that breaks the ripple limit is never seen.
@@ -67,3 +67,19 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - hides a dead loop
      - Rows ready and regulating: PUMP must fall with the rail above VREF, READY must then rise within five clock periods and stay high, and the pump must stop and restart at least three times after wake-up. Without that the measurement exits with an error after printing.
      - converter bench at every corner: ready = 1 and regulating = 1 at every corner. The measurement tests cover a pump stuck high, READY late, READY before PUMP falls and READY dropping.
+   * - L1
+     - comp_icmr took the INP level where the whole supply current fell 10%. About 20 of the 49 uA do not depend on the common mode and INP sits 25 mV above it, so 0.813 V at ss_cold hid a tail that had lost 16.7%. The tail lost 10% at 0.755 V and 5.8% already at 0.70 V.
+     - blocks input_headroom
+     - comp_icmr reads the pair's own tail current from a replica tail unit in the bench, against the mean of the inputs. The tail units became w = 2 um, L = 1 um single fingers and the pair W = 60 um, L = 1 um (note on tail headroom).
+     - comp_icmr: vcm_max_v 0.795 V at ss_cold (limit 0.75 V), with the tail 2.9% below its value at 0.35 V at the loop's 0.70 V (1.1% at tt, 0.7% at ff_hot).
+   * - L2
+     - In each parallel phase CB is pulled below VSS while S4's gate sits at VIN, so S4 saw 2.30 V gate to source at ff_hot and 1.99 V at tt in regulation, against the kit's stated 1.95 V. S1's turn-off charge lifted CT 0.12 V above VIN, across S2's gate.
+     - silicon hazard, oxide stress
+     - G4 comes from a source follower a threshold below VIN into a 120 um nfet_01v8_lvt S4, and the drivers switch S1 and S2 only inside S3 and S4 (note on gate oxide stress). Row switch_stress of the project's own holds the worst gate-to-source or gate-to-drain voltage of S1 to S4 in regulation to 1.98 V.
+     - converter bench, stress_reg_v: 1.80 V at tt, 1.66 V at ss_cold, 1.98 V at ff_hot (S1 on, with VIN itself across its gate, so no margin is possible there). In wake-up stress_wake_v is 1.85, 1.66 and 2.04 V, which exceeds 1.98 V at ff_hot for the first cycles with the rail near 0 V. CT reaches 1.81, 1.65 and 1.99 V. The peak VIN pin current is 38, 21 and 58 mA in wake-up and 16, 9 and 26 mA in regulation.
+   * - L3
+     - The sequencer clears only while EN is low. With EN high at power-up a READY that starts high with BIAS_EN low stops the sequencer's own clock, and the macro rests with READY high and the rail at 0 V.
+     - blocks wake-up when EN is tied high
+     - Logic that recovers from every starting state with EN held high. Not mended yet, and listed in signoff/pending.
+     - not run (the sequencer's own bench is not built yet)
+
