@@ -24,7 +24,7 @@ LAYOUT_CELLS := comparator hyst_mirror
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 # magic keeps going after a script error, so a missing gds is the failure
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/$*.log 2>&1
