@@ -1,6 +1,6 @@
 # Layout of hyst_mirror and the comparator
 
-Both cells are drawn by one Tcl script each in layout/, which places devices from the kit's Magic generators (sky130A.tcl) and paints straight wires between them by coordinates. `make layout` runs the scripts in batch Magic and writes build/layout/hyst_mirror.gds and build/layout/comparator.gds. Every device is generated with `guard 0` and one row of gate contacts. Its drains and sources leave on metal1 to horizontal metal2 tracks in a channel on the diffusion side, and its gates leave to a channel on the contact side. Fingers on one gate net share a metal1 rail. In the comparator, vertical metal3 trunks join the channels of a net. Dummies have their gates strapped to every contact on metal1 and go to the local rail, so LVS drops them.
+Both cells are drawn by one Tcl script each in layout/, with the drawing procedures they share in layout/draw.tcl. Each script places devices from the kit's Magic generators (sky130A.tcl) and paints straight wires between them by coordinates. `make layout` runs the scripts in batch Magic and writes build/layout/hyst_mirror.gds and build/layout/comparator.gds. Every device is generated with `guard 0` and one row of gate contacts. Its drains and sources leave on metal1 to horizontal metal2 tracks in a channel on the diffusion side, and its gates leave to a channel on the contact side. Fingers on one gate net share a metal1 rail. In the comparator, vertical metal3 trunks join the channels of a net. Dummies have their gates strapped to every contact on metal1 and go to the local rail, so LVS drops them.
 
 ## hyst_mirror
 
