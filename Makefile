@@ -53,7 +53,7 @@ clean:
 
 plots: run
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
-	python3 doc/plots/converter_waves.py build/signoff/leira.sim.converter/spec/converter/tt/converter.dat doc/img/converter_tt.png --title "converter at tt, schematic"
+	python3 doc/plots/converter_waves.py build/signoff/leira.sim.converter/spec/converter/tt/converter.dat doc/img/converter_tt.png --title "converter at tt, extracted comparator and hyst_mirror"
 
 # outside CI: every bench once at each crossing of the ranges, one run at a time
 crossings: setup rtl layout
