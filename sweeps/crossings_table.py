@@ -294,7 +294,10 @@ def page(folder, config, root):
     lines.append(
         f"The runs were made at commit {', '.join(commits)} on {dates[0][:10]}"
         + (f" to {dates[-1][:10]}" if dates[-1][:10] != dates[0][:10] else "")
-        + f", and every row was judged on the {' and the '.join(netlist_words) or 'schematic'}. "
+        + f". signoff prints each row as judged on the {' and the '.join(netlist_words) or 'schematic'} "
+        "wherever a bench holds a cell without a layout. The line under each bench's heading names the "
+        "cells that were simulated from the schematic, and every other cell of that bench was "
+        "simulated from its extracted layout. "
         "Each figure is judged by the rows named beside it, and a figure in bold misses one. signoff judges "
         "a row at every crossing, including rows that the configuration holds at fewer corners (marked "
         "with the corners it names). A figure in parentheses was printed but not judged at that crossing, "

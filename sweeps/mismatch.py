@@ -14,6 +14,7 @@ FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 FAILED = re.compile(r"mismatch: (\d+) of (\d+) runs failed")
 PASSED = re.compile(rf"mismatch: offset_mv=({NUMBER})\.\.({NUMBER})\(sigma ({NUMBER})\)")
 ROW = re.compile(r"^row offset_sigma, .*$", re.MULTILINE)
+SCHEMATIC = re.compile(r"^Not a sign-off\. Schematic of ([^;]+); runs in ", re.MULTILINE)
 
 
 class StatsError(Exception):
@@ -158,6 +159,15 @@ def read_printed(path):
     raise StatsError(f"{path}: neither figures nor failed runs of the mismatch run")
 
 
+def schematic_cells(path):
+    """The cells that signoff simulated from their schematics, as it names them on its last line."""
+    with open(path) as handle:
+        found = SCHEMATIC.findall(handle.read())
+    if len(found) != 1:
+        raise StatsError(f"{path}: {len(found)} lines naming the schematic cells, expected one")
+    return found[0].strip()
+
+
 def _row(text, path):
     rows = ROW.findall(text)
     if len(rows) != 1:
@@ -195,7 +205,7 @@ def read_status(path):
     return values
 
 
-def page(stats, status, row):
+def page(stats, status, row, schematic):
     mean, sigma, low, high = stats["offset"]
     hyst_mean, hyst_sigma, hyst_low, hyst_high = stats["hysteresis"]
     lines = ["Offset over mismatch", "====================", ""]
@@ -218,7 +228,8 @@ def page(stats, status, row):
     failed = stats["failed"]
     lines.append(
         f"The run was ``{status['command']}`` at commit {status['commit']} on {status['date'][:10]}, "
-        f"on the schematic, and took {status['seconds']} s. "
+        f"with {schematic} simulated from the schematic and every drawn cell of the bench from its "
+        f"extracted layout, and took {status['seconds']} s. "
         + (f"Of its {stats['count']} samples, {stats['good']} gave figures and {len(failed)} failed."
            if failed else f"Each of its {stats['count']} samples gave figures."))
     lines.append("")
@@ -248,7 +259,7 @@ def main(argv):
             raise StatsError(f"{log}: signoff counts {failed} failed samples, the folders show {len(stats['failed'])}")
         if status["exit"] == "0" and failed:
             raise StatsError(f"{log}: exit 0 with {failed} failed samples")
-        text = page(stats, status, row)
+        text = page(stats, status, row, schematic_cells(log))
     except StatsError as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1

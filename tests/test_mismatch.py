@@ -124,9 +124,21 @@ def test_page_without_failures(run):
     os.rename(os.path.join(folder, "tt_sample_5"), os.path.join(folder, "tt_sample_3"))
     with open(log, "w") as handle:
         handle.write("comp_offset tt mismatch: offset_mv=-2..3(sigma 2.2), upper01_mv=2.5..7.5(sigma 2.2)\n"
-                     "row offset_sigma, met on the schematic: 2.2 mV (at most 4) at tt, sigma of 4 samples\n")
+                     "row offset_sigma, met on the schematic: 2.2 mV (at most 4) at tt, sigma of 4 samples\n"
+                     "Not a sign-off. Schematic of powerdown, clock_gate; runs in build/mismatch/signoff/spec\n")
     with open(log + ".status", "w") as handle:
         handle.write("command = signoff sim x\nexit = 0\nseconds = 9\ncommit = abc1234\ndate = 2026-12-25T09:00:00Z\n")
     output = tmp_path / "mismatch.rst"
     assert mismatch.main([log, folder, "tt", str(output)]) == 0
-    assert "Each of its 4 samples gave figures." in output.read_text()
+    text = output.read_text()
+    assert "Each of its 4 samples gave figures." in text
+    assert "with powerdown, clock_gate simulated from the schematic" in text
+
+
+def test_log_must_name_the_schematic_cells(run):
+    log, folder, tmp_path = run
+    with open(log) as handle:
+        text = handle.read()
+    with open(log, "w") as handle:
+        handle.write(text.replace("Not a sign-off. Schematic of comparator; runs in build/mismatch/signoff/spec\n", ""))
+    assert mismatch.main([log, folder, "tt", str(tmp_path / "mismatch.rst")]) == 1
