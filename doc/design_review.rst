@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - An input pair of 8 um² a device gives an offset sigma of 5.4 mV before the load, against 4 mV.
      - blocks offset_sigma
      - Each pfet_01v8_lvt input device has 60 um² of gate (W = 60 um, L = 1 um) and the NMOS load 6 um² a side. The pair was 40 um² until the tail's headroom was mended (L1), which gave 3.48 mV over 30 samples.
-     - comp_offset, 30 seeded samples at tt: sigma 2.21 mV (limit 4 mV). `make mismatch`, 200 samples, is recorded in doc/mismatch.rst.
+     - comp_offset, 30 seeded samples at tt: sigma 2.21 mV (limit 4 mV). `make mismatch`, 200 samples outside CI: sigma 2.53 mV, 95% upper bound 2.76 mV (doc/mismatch.rst).
    * - R2
      - With a fixed bench bias the first stage alone takes about 10 ns at ss_cold and at ff_hot.
      - blocks delay
