@@ -82,4 +82,14 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - blocks wake-up when EN is tied high
      - Logic that recovers from every starting state with EN held high. Not mended yet, and listed in signoff/pending.
      - not run (the sequencer's own bench is not built yet)
+   * - C1
+     - At the slow-and-hot crossing (ss, 1.62 V, 105 C) the extracted comparator takes 5.31 ns to answer a 12 mV upper-trip step, past the 5 ns loop budget that row loop_delay holds at ff_hot.
+     - risks ripple, open
+     - Kept as row loop_delay_slow_hot of the project's own, listed in signoff/pending with its figure. Not mended: a faster second stage or shorter n1, nd and n2 wiring needs the comparator drawn again.
+     - comp_delay in CI at ss_cold with the temperature at 105 C: 5.31 ns. The converter at that crossing (`make crossings`, doc/crossings.rst) keeps 38.6 mV of ripple with up to 4 pulses a burst, and 55.8 mV with two pulses a burst at 1.8 V.
+   * - C2
+     - A ramp bench with a 200 ns maximum step showed PUMP rising, falling back and rising again at a trip in 3 of 200 mismatch samples at ss_cold, which voids those samples and could hide real chatter.
+     - voids offset samples
+     - Every ramp bench now has a 20 ns maximum step (note on the ramp benches).
+     - `signoff sim signoff/leira.toml comp_offset --corner ss_cold --samples 200`, outside CI: all 200 samples clean, sigma 2.43 mV on the schematic.
 

@@ -1,5 +1,6 @@
 """The crossings page of the reference manual, from the printed runs of sweeps/crossings.sh."""
 
+import math
 import os
 import re
 import sys
@@ -20,6 +21,8 @@ RESULT = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<rest>.*)$")
 ROW = re.compile(rf"^row (?P<name>\w+), (?P<verdict>met|missed)(?P<extra>[^:]*) on the (?P<netlist>[^:]+): "
                  rf"(?P<value>{NUMBER})(?: (?P<unit>\S+))? \((?P<limit>[^)]*)\) at (?P<where>.+)$")
 CLOSING = re.compile(r"^Not a sign-off\. (?P<netlists>.+); runs in \S+$")
+MORE = re.compile(r"^(?P<rest>.*) and (?P<count>\d+) more$")
+OUT = re.compile(r"--out (?P<folder>\S+)")
 
 
 class TableError(Exception):
@@ -83,7 +86,37 @@ def figures(rest):
     raise TableError(f"result line mixes figures and text: {rest!r}")
 
 
-def read_run(path, bench):
+def posted_figures(command, bench, place, shown, more):
+    """Every figure of a run whose printed line signoff cut short, from the post log in its --out folder.
+
+    The figures shown must be in the log with the same values, and the log must hold exactly the
+    number that signoff said it left out.
+    """
+    if shown is None:
+        raise TableError("a cut-short line with no figures")
+    out = OUT.search(command)
+    if not out:
+        raise TableError(f"the line was cut short and the command {command!r} has no --out folder")
+    folder = os.path.join(out["folder"], "spec", bench, re.sub(r"[ =]", "_", place))
+    path = os.path.join(folder, "post.log")
+    if not os.path.isfile(path):
+        raise TableError(f"the line was cut short and {path} does not exist")
+    posted = {}
+    with open(path) as handle:
+        for line in handle:
+            name, sign, value = line.strip().partition(" = ")
+            if sign and PAIR.match(f"{name}={value}"):
+                posted[name] = f"{float(value):.5g}"
+    for name, value in shown.items():
+        # signoff prints five significant digits
+        if name not in posted or not math.isclose(float(posted[name]), float(value), rel_tol=1e-4, abs_tol=1e-9):
+            raise TableError(f"{path}: {name}={value} of the printed line is not in the post log")
+    if len(posted) != len(shown) + more:
+        raise TableError(f"{path}: {len(posted)} figures, the printed line shows {len(shown)} and {more} more")
+    return posted
+
+
+def read_run(path, bench, stretch=()):
     """One printed run: its figures and void messages by place, its rows and netlists."""
     if not os.path.isfile(path):
         raise TableError(f"{path}: no such log")
@@ -110,8 +143,12 @@ def read_run(path, bench):
         match = RESULT.match(line)
         if not match or match["bench"] != bench:
             raise TableError(f"{where}: unread line {line!r}")
+        rest = match["rest"]
+        more = MORE.match(rest)
         try:
-            found = figures(match["rest"])
+            found = figures(more["rest"] if more else rest)
+            if more:
+                found = posted_figures(command, bench, match["where"], found, int(more["count"]))
         except TableError as error:
             raise TableError(f"{where}: {error}") from None
         if found is None:
@@ -123,7 +160,8 @@ def read_run(path, bench):
         raise TableError(f"{path}: no closing line, so the run did not finish")
     if not run.results and not run.voids:
         raise TableError(f"{path}: no result line")
-    missed = [row for row in run.rows if row.verdict == "missed"]
+    # a missed stretch row gates nothing, so signoff still exits 0
+    missed = [row for row in run.rows if row.verdict == "missed" and row.name not in stretch]
     if run.exit == 0 and (missed or run.voids):
         raise TableError(f"{path}: exit 0 with a missed row or a void run")
     if run.exit != 0 and not (missed or run.voids):
@@ -267,7 +305,9 @@ def bench_table(bench, runs, specs):
 
 def page(folder, config, root):
     specs, benches = config_specs(config, root)
-    runs = {bench: {key: read_run(os.path.join(folder, f"{bench}.{key}.log"), bench) for key, *_ in CROSSINGS}
+    stretch = {name for name, spec in specs.items() if spec.get("stretch")}
+    runs = {bench: {key: read_run(os.path.join(folder, f"{bench}.{key}.log"), bench, stretch)
+                    for key, *_ in CROSSINGS}
             for bench in benches}
 
     commits = sorted({run.commit for bench in runs.values() for run in bench.values()})

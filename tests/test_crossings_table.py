@@ -199,3 +199,59 @@ def test_unjudged_value_in_parentheses(project):
                                        f"row swing, met on the schematic: 1.3 V (at most 1.5) at {place} vdd=1.8"])
     text = crossings_table.page(logs, "scratch.toml", root)
     assert table_row(text, "swing_v")[1:3] == ["(1.1)", "1.1 (level only)"]
+
+
+def cut_short(project, tmp_path, posted, more=2):
+    """A beta run at ff_cold whose line signoff cut short, with its post log under --out."""
+    root, logs = project
+    out = tmp_path / "out"
+    place = PLACES["ff_cold"]
+    folder = out / "spec" / "beta" / place.replace(" ", "_").replace("=", "_")
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in posted.items()))
+    path = write_run(logs, "beta", "ff_cold", [f"beta {place}: swing_v=1.1 and {more} more",
+                                               f"row level, met on the schematic: 1.1 V (at most 1.6) at {place}"])
+    with open(path + ".status") as handle:
+        status = handle.read()
+    with open(path + ".status", "w") as handle:
+        handle.write(status.replace("--corner ff_cold", f"--corner ff_cold --out {out}"))
+    return root, logs
+
+
+def test_cut_short_line_read_from_post_log(project, tmp_path):
+    root, logs = cut_short(project, tmp_path, {"swing_v": "1.1", "droop_mv": "7.5", "edge_ns": "0.25"})
+    run = crossings_table.read_run(os.path.join(logs, "beta.ff_cold.log"), "beta")
+    assert run.results[PLACES["ff_cold"]] == {"swing_v": "1.1", "droop_mv": "7.5", "edge_ns": "0.25"}
+
+
+@pytest.mark.parametrize("posted, message", [
+    ({"swing_v": "1.1", "droop_mv": "7.5"}, "and 2 more"),
+    ({"swing_v": "2.2", "droop_mv": "7.5", "edge_ns": "0.25"}, "not in the post log"),
+])
+def test_cut_short_line_must_agree_with_post_log(project, tmp_path, posted, message):
+    root, logs = cut_short(project, tmp_path, posted)
+    with pytest.raises(crossings_table.TableError, match=message):
+        crossings_table.read_run(os.path.join(logs, "beta.ff_cold.log"), "beta")
+
+
+def test_cut_short_line_without_post_log_fails(project, tmp_path):
+    root, logs = cut_short(project, tmp_path, {"swing_v": "1.1"})
+    shutil.rmtree(tmp_path / "out")
+    with pytest.raises(crossings_table.TableError, match="does not exist"):
+        crossings_table.read_run(os.path.join(logs, "beta.ff_cold.log"), "beta")
+
+
+@pytest.mark.parametrize("stretch, fails", [(True, False), (False, True)])
+def test_missed_stretch_row_allows_exit_0(project, stretch, fails):
+    root, logs = project
+    with open(os.path.join(root, "scratch.toml"), "a") as handle:
+        handle.write('\n[[spec]]\nname = "gain_goal"\nfigure = "alpha.gain_db"\nmin = 48\nunit = "dB"\n'
+                     + ("stretch = true\n" if stretch else ""))
+    place = PLACES["ff_cold"]
+    write_run(logs, "alpha", "ff_cold", alpha_lines(place, 47.5)
+              + [f"row gain_goal, missed on the schematic: 47.5 dB (at least 48) at {place}"], exit=0)
+    if fails:
+        with pytest.raises(crossings_table.TableError, match="exit 0"):
+            crossings_table.page(logs, "scratch.toml", root)
+    else:
+        assert "gain_goal" in crossings_table.page(logs, "scratch.toml", root)

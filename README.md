@@ -52,7 +52,7 @@ The 12 mV upper-trip step at ff_hot takes 4.80 ns on the extracted comparator, a
 
 In that CI run the whole of `.ci/run` took 711 s on 8 cores, against a target of 30 minutes. One converter run took 278 s at tt and 358 s at ss_cold, against a target of 4 minutes, with the crossing and mismatch sweeps running on the same machine at the time.
 
-The 200-sample mismatch run is recorded in doc/mismatch.rst and the runs at the crossings of the specification's ranges in doc/crossings.rst, each with the command that made it.
+The 200-sample mismatch run is recorded in doc/mismatch.rst (offset sigma 2.53 mV, extracted) and the runs at the crossings of the specification's ranges in doc/crossings.rst, each with the command that made it. The crossing runs were made while commits c02746c to 425f8e8 landed, which differ in configuration, documents and the layout scripts' shared procedures, with the same cells, benches and GDS. Every binding row is met at every crossing. The 12 mV upper-trip step at the slow-and-hot crossing takes 5.31 ns against the 5 ns loop budget, which is kept as the open row loop_delay_slow_hot.
 
 ![Converter at tt](doc/img/converter_tt.png)
 
