@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (D1 and D2). A review of the first landing found three more (L1 to L3). Each finding below gives the failing case, its severity, the fix (or the reason for none) and the run that covers it, with what that run showed. Figures are from one run of `bash .ci/run` (`make test`, which runs `signoff run` on signoff/leira.toml and signoff/comparator.toml) on a clean clone of commit a2f00fd, unless the last column says otherwise. In that run the comparator and hyst_mirror are simulated from their extracted layouts and every other block from its schematic.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (D1 and D2). A review of the first landing found three more (L1 to L3). Each finding below gives the failing case, its severity, the fix (or the reason for none) and the run that covers it, with what that run showed. Figures are from one run of `bash .ci/run` (`make test`, which runs `signoff run` on signoff/leira.toml and signoff/comparator.toml) on a clean clone of commit 9ba5ba1, unless the last column says otherwise. In that run the comparator and hyst_mirror are simulated from their extracted layouts and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Fault reruns of converter rows would push CI past its time.
      - risks the CI time
      - Circuit faults aim at comparator benches, except the one that moves the model. One converter run is timed.
-     - The whole of CI took 711 s on 8 cores, with the two faults. One converter run took 278 s at tt and 358 s at ss_cold, against a target of 4 minutes, while the crossing and mismatch sweeps ran on the same machine.
+     - The whole of CI took 613 s on 8 cores, with the two faults. One converter run took 260 s at tt and 326 s at ss_cold against a target of 4 minutes, with the six converter runs sharing the cores.
    * - R8
      - During wake-up the first parallel phases pull CB below VSS until the junctions of S3 and S4 clamp it.
      - minor, silicon hazard

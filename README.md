@@ -19,7 +19,7 @@ Leira is a hard-macro 2:1 switched-capacitor step-down converter for SKY130. It 
 
 ## Results
 
-Every figure below is from one run of `bash .ci/run` (which runs `make test`) on a clean clone of commit a2f00fd, on 2026-12-25. The column Source says what was simulated. "Extracted" means the comparator and hyst_mirror from their drawn layouts (Magic extraction, capacitance only) with every other block from its schematic with estimated wire loads. The converter rows come from the whole macro with the sequencer in d_cosim. Efficiency is taken at 1.8 V at every corner, as the specification asks. The kit's models are stated for 0 to 1.95 V, so every ff_hot figure lies 30 mV past them.
+Every figure below is from one run of `bash .ci/run` (which runs `make test`) on a clean clone of commit 9ba5ba1, on 2026-12-25. An earlier CI run of commit a2f00fd, with the same cells, layouts and benches, gave the same figures. The column Source says what was simulated. "Extracted" means the comparator and hyst_mirror from their drawn layouts (Magic extraction, capacitance only) with every other block from its schematic with estimated wire loads. The converter rows come from the whole macro with the sequencer in d_cosim. Efficiency is taken at 1.8 V at every corner, as the specification asks. The kit's models are stated for 0 to 1.95 V, so every ff_hot figure lies 30 mV past them.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -50,13 +50,13 @@ At 1.8 V the ripple is 42.2 mV at ss_cold and 49.8 mV at ff_hot, and ff_hot give
 
 The 12 mV upper-trip step at ff_hot takes 4.80 ns on the extracted comparator, against 3.27 ns on its schematic, so the loop's 5 ns budget is met with little margin. The drawn wiring adds 11 to 17 fF on each of the comparator's three fast nodes (see doc/notes/comparator-wiring.md).
 
-In that CI run the whole of `.ci/run` took 711 s on 8 cores, against a target of 30 minutes. One converter run took 278 s at tt and 358 s at ss_cold, against a target of 4 minutes, with the crossing and mismatch sweeps running on the same machine at the time.
+In that CI run the whole of `.ci/run` took 613 s on 8 cores, against a target of 30 minutes. One converter run took 260 s at tt and 326 s at ss_cold, against a target of 4 minutes, with all six converter runs and the other benches sharing the 8 cores, so the converter at ss_cold misses that target.
 
 The 200-sample mismatch run is recorded in doc/mismatch.rst (offset sigma 2.53 mV, extracted) and the runs at the crossings of the specification's ranges in doc/crossings.rst, each with the command that made it. The crossing runs were made while commits c02746c to 425f8e8 landed, which differ in configuration, documents and the layout scripts' shared procedures, with the same cells, benches and GDS. Every binding row is met at every crossing. The 12 mV upper-trip step at the slow-and-hot crossing takes 5.31 ns against the 5 ns loop budget, which is kept as the open row loop_delay_slow_hot.
 
 ![Converter at tt](doc/img/converter_tt.png)
 
-The plot is from `make plots` (`signoff sim signoff/leira.toml converter --corner tt`) at commit a2f00fd (extracted comparator). EN rises at 0.1 us, the bias settles for 32 clock cycles, and the rail then charges in about 0.17 us. In regulation each burst is one clock cycle about every fourth period. The rail steps up in the series phase, rises a little more in the parallel phase, and falls at 0.5 mV/ns under the 1 mA load until the lower trip.
+The plot is from `make plots` (`signoff sim signoff/leira.toml converter --corner tt`) with the cells of commit 9ba5ba1 (extracted comparator and hyst_mirror). EN rises at 0.1 us, the bias settles for 32 clock cycles, and the rail then charges in about 0.17 us. In regulation each burst is one clock cycle about every fourth period. The rail steps up in the series phase, rises a little more in the parallel phase, and falls at 0.5 mV/ns under the 1 mA load until the lower trip.
 
 | Layout | Area (um²) | Wiring (fF) |
 |---|---|---|
