@@ -1,6 +1,7 @@
 Leira converter: wake-up from a discharged rail, then regulation at 1 mA, code 01
 
 .include cells/leira.spice
+.include cells/sequencer_cosim.spice
 
 * vin ramps 40 mV toward mid-range in the second half so that the trips meet every clock phase
 .param vend = {vdd < 1.7 ? vdd + 0.04 : vdd - 0.04}

@@ -1,6 +1,7 @@
 Leira power-down: input current with EN low and the load sink off
 
 .include cells/leira.spice
+.include cells/sequencer_cosim.spice
 
 * supply, 0.5 ohm and 1 nF of bench decoupling at the pin
 vsupply supply 0 {vdd}

@@ -1,6 +1,7 @@
 Leira sequencer: short EN pulse, EN falling in the settling count, then a full wake-up
 
 .include cells/leira.spice
+.include cells/sequencer_cosim.spice
 
 vsupply vin 0 {vdd}
 vbench_supply bench_supply 0 {vdd}

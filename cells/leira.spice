@@ -10,14 +10,8 @@ xseqgate CLKG READY_N VSS VSS VIN VIN CLKS sky130_fd_sc_hd__dlclkp_1
 cw_ready_n READY_N VSS 2f
 cw_clks CLKS VSS 4f
 
-* sequencer in icarus
-* bridges and logic get 1 ps delays because the xspice default of 1 ns would skew the logic against the analog edges
-.model seq_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
-.model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
-.model seq_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=1p
-aseq_in [CLKS EN PUMP] [clks_d en_d pump_d] seq_adc
-aseq [clks_d en_d pump_d] [bias_en_d clken_d ready_d] seq_vlog
-aseq_out [bias_en_d clken_d ready_d] [bias_en_s clken_s ready_s] seq_dac
+* sequencer, from cells/sequencer_cosim.spice (icarus) or the flow's gate netlist
+xseq VIN VSS CLKS EN PUMP bias_en_s clken_s ready_s sequencer
 
 * output buffers give the analog blocks real edges
 xbufbias bias_en_s VSS VSS VIN VIN BIAS_EN sky130_fd_sc_hd__buf_2
