@@ -2,7 +2,7 @@ CONFIG := signoff/leira.toml
 BENCH ?= converter
 CORNER ?= tt
 
-.PHONY: all run test bench rtl setup clean plots layout layout-plots crossings mismatch
+.PHONY: all run test bench rtl flow setup clean plots layout layout-plots crossings mismatch
 
 all: run
 
@@ -17,6 +17,16 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s sequencer_cosim -o $@ $^
+
+# the flow's gate netlist of the sequencer, as kit cells for the power-down bench
+KIT_HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+flow: build/flow/sequencer_gates.spice
+
+build/flow/sequencer_gates.spice: rtl/sequencer.sv flow/config.mk flow/constraint.sdc flow/run.sh flow/report.tcl flow/gates_spice.py meas/flow.py
+	rm -rf build/flow/sequencer
+	flow/run.sh build/flow/sequencer
+	python3 flow/gates_spice.py build/flow/sequencer/sequencer_cells.v $(KIT_HD_SPICE) $@
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := comparator hyst_mirror
@@ -34,16 +44,16 @@ layout-plots: layout
 	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/comparator.gds doc/img/comparator_layout.png --width 800
 	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/hyst_mirror.gds doc/img/hyst_mirror_layout.png
 
-run: setup rtl layout
+run: setup rtl flow layout
 	signoff sim $(CONFIG) converter --corner tt
 
-bench: setup rtl layout
+bench: setup rtl flow layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # every configuration runs, and the target fails if any of them failed
-test: setup rtl layout
+test: setup rtl flow layout
 	python3 -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
@@ -56,7 +66,7 @@ plots: run
 	python3 doc/plots/converter_waves.py build/signoff/leira.sim.converter/spec/converter/tt/converter.dat doc/img/converter_tt.png --title "converter at tt, extracted comparator and hyst_mirror"
 
 # outside CI: every bench once at each crossing of the ranges, one run at a time
-crossings: setup rtl layout
+crossings: setup rtl flow layout
 	sweeps/crossings.sh comp_hyst comp_delay comp_offset comp_icmr comp_current powerdown seq_restart converter
 	python3 -m sweeps.crossings_table build/crossings doc/crossings.rst
 

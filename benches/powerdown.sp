@@ -1,7 +1,8 @@
 Leira power-down: input current with EN low and the load sink off
 
 .include cells/leira.spice
-.include cells/sequencer_cosim.spice
+* the sequencer as the flow's gate netlist of kit cells, so that its leakage is counted
+.include build/flow/sequencer_gates.spice
 
 * supply, 0.5 ohm and 1 nF of bench decoupling at the pin
 vsupply supply 0 {vdd}
