@@ -1,6 +1,6 @@
 .subckt comparator VIN VSS INP INM PUMP PUMPB IBP ITH PD PDB
 
-* bias diode, 1 ua a unit from the 5 ua of ibp
+* bias diode, 1.18 ua a unit from the 5.9 ua of ibp
 * every bias, tail and second-stage load device is this single-finger unit, in one array sharing
 * diffusion with its neighbours, so that the mirror ratios hold in the model as drawn
 * l of 1 for the tail's output resistance, w of 2 for a saturation voltage that fits the tail's headroom
@@ -10,8 +10,9 @@ xbias2 IBP IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 p
 xbias3 IBP IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 xbias4 IBP IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 
-* tail, 30 units for 30 ua
-* 30 rather than 20 ua for the pair's gm on the loop's slow ramps
+* tail, 30 units for 35 ua
+* 35 rather than 20 ua for the pair's gm on the loop's slow ramps, which must outrun the wiring
+* on n1 and n2 at the slow-and-hot crossing
 xtail0 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 xtail1 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 xtail2 tail IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
@@ -51,8 +52,8 @@ xinp nd INP tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 
 xinm n1 INM tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=31.16 ps=46.74
 
 * mirror load, diode on the inp side
-* each side is two l=0.5 devices in series, w=6 so that at 15 ua its vgs tracks the second-stage
-* device at 10 ua and n1 sits at nd when the stage trips; two fingers for the drain on n1
+* each side is two l=0.5 devices in series, w=6 so that at half the tail its vgs tracks the
+* second-stage device and n1 sits at nd when the stage trips; two fingers for the drain on n1
 xloadp nd nd nd_mid VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xloadp_low nd_mid nd VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xloadm n1 nd n1_mid VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
@@ -64,8 +65,8 @@ xloadm_low n1_mid nd VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1
 xfeedp nd PUMP ITH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfeedm n1 PUMPB ITH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* second stage, 10 ua
-* w/l of 4 at 10 ua, the density of the load at the trip
+* second stage, 12 ua
+* w/l of 4, the density of the load at the trip
 xstage n2 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsload0 n2 IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 xsload1 n2 IBP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29

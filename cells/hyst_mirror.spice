@@ -3,7 +3,7 @@
 * gate tie, a kit resistor because ibias and vbn are separate ports
 xtie IBIAS VBN VSS sky130_fd_pr__res_high_po w=0.35 l=3.5
 
-* diode, 13 units share the 5 ua, 0.38 ua each, so that the hysteresis tail scales with the 30 ua pair tail
+* diode, 11 units share the 5 ua, 0.45 ua each, so that the hysteresis tail scales with the 35 ua pair tail
 * every leg is this unit: l=4 for output resistance, 4 um2 for about 4% of current mismatch a unit
 xdiode0 IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdiode1 IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -16,10 +16,13 @@ xdiode7 IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 xdiode8 IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdiode9 IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdiode10 IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode11 IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode12 IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ibp leg, 13 units for the 5 ua of the comparator bias diode
+* two spare units off the diode, drain on vss, so that the array keeps its 13 diode slots
+* point symmetric and every unit keeps its neighbours
+xspare0 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspare1 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ibp leg, 13 units for the 5.9 ua of the comparator bias diode
 xibp0 IBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xibp1 IBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xibp2 IBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -43,13 +43,14 @@ set switch_contact [expr {$switch_x2 - 0.145}]
 lassign [extent $tie xpc] - tie_y1 - tie_y2
 
 # array map, bottom row first, point symmetric about the array centre
-# d diode (IBIAS), b ibp leg, f fixed (ITH), l0 bit0 (leg0), l1 bit1 (leg1), x dummy
+# d diode (IBIAS), b ibp leg, f fixed (ITH), l0 bit0 (leg0), l1 bit1 (leg1), o spare (gate on vbn,
+# drain on vss), x dummy
 set rows {
-    {x d b d b d d b d b d x}
+    {x o b d b d d b d b d x}
     {x b d b l1 f l0 l1 b d b x}
-    {x d b d b d b b d b d x}
+    {x d b d b d b b d b o x}
 }
-set drain_net {d IBIAS b IBP f ITH l0 leg0 l1 leg1 x VSS}
+set drain_net {d IBIAS b IBP f ITH l0 leg0 l1 leg1 o VSS x VSS}
 # tracks under each row, nearest first; a - leaves a slot empty
 # ith, which jumps as the comparator's hysteresis pair switches, runs last, away from ibp, so
 # that it kicks the comparator's bias line little

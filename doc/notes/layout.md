@@ -4,15 +4,15 @@ Both cells are drawn by one Tcl script each in layout/, with the drawing procedu
 
 ## hyst_mirror
 
-The 30 units (nfet_01v8, w=1 um, l=4 um) stand in three rows of twelve slots. Each row has a dummy at both ends. The map is point symmetric about the centre of the array, apart from one diode unit and one IBP unit, which take a mirrored pair of slots next to the centre because each group has 13 units.
+The 30 units (nfet_01v8, w=1 um, l=4 um) stand in three rows of twelve slots. Each row has a dummy at both ends. Eleven units form the diode, and two spare units, gated from VBN with their drains on VSS, take the slots that make the diode group 13 slots. The map is point symmetric about the centre of the array, apart from one diode slot and one IBP unit, which take a mirrored pair of slots next to the centre because each group has 13 slots.
 
 | Row | Slots, left to right |
 |---|---|
-| top | x d b d b d b b d b d x |
+| top | x d b d b d b b d b o x |
 | middle | x b d b l1 f l0 l1 b d b x |
-| bottom | x d b d b d d b d b d x |
+| bottom | x o b d b d d b d b d x |
 
-Here d is a diode unit (IBIAS), b an IBP unit, f the fixed unit (ITH), l0 the bit0 unit, l1 a bit1 unit and x a dummy. The fixed and bit0 units take the two centre slots of the middle row, and the bit1 units stand on either side of them.
+Here d is a diode unit (IBIAS), o a spare unit, b an IBP unit, f the fixed unit (ITH), l0 the bit0 unit, l1 a bit1 unit and x a dummy. The fixed and bit0 units take the two centre slots of the middle row, and the bit1 units stand on either side of them.
 
 Each row's gates share a metal1 rail that crosses the left dummy on metal2 to a VBN spine. The IBIAS spine stands beside it, and the gate tie (res_high_po, w=0.35 um, l=3.5 um) between the spines and the left side of the ring. The IBP spine is at the right, followed by the two code switches, whose drains are on the ITH track of the middle channel. ITH runs last in that channel with empty slots above it, away from IBP. A p-tap ring with metal1 on VSS surrounds the cell.
 
