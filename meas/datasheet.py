@@ -1,8 +1,10 @@
 """Figures for the datasheet: comparator delay against overdrive, and its input-referred noise."""
 
+import cmath
 import math
 import os
 import re
+import subprocess
 
 import numpy as np
 
@@ -129,5 +131,141 @@ def noise():
         wave.emit(name, value)
 
 
+def subcircuit_span(lines, cell):
+    """Index of the .subckt line of cell and of its .ends line."""
+    starts = [index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}(\s|$)", line, re.I)]
+    if len(starts) != 1:
+        raise wave.MeasureError(f"the netlist holds {len(starts)} subcircuits {cell}, expected one")
+    for index in range(starts[0] + 1, len(lines)):
+        if re.match(r"\.ends\b", lines[index], re.I):
+            return starts[0], index
+    raise wave.MeasureError(f"subcircuit {cell} has no .ends")
+
+
+def open_loop(text, cell, chooses, rewire, source, load, voltage, current):
+    """The netlist with one device of cell rewired, and injection sources between source and load.
+
+    chooses(fields) picks the device, which must be the only one it picks and sit on one line,
+    and rewire(fields) returns it with its load-side terminal moved to a new node. A series
+    source from load to source carries the voltage test, and a shunt source into load the current test.
+    """
+    lines = text.splitlines()
+    first, last = subcircuit_span(lines, cell)
+    picked = [index for index in range(first + 1, last) if chooses([field.lower() for field in lines[index].split()])]
+    if len(picked) != 1:
+        raise wave.MeasureError(f"{len(picked)} devices of {cell} close the loop, expected one")
+    index = picked[0]
+    if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+        raise wave.MeasureError(f"the loop device of {cell} continues on a second line")
+    lines[index] = " ".join(rewire(lines[index].split()))
+    lines[last:last] = [f"vloop {load} {source} dc 0 ac {{{voltage}}}", f"iloop 0 {load} dc 0 ac {{{current}}}"]
+    return "\n".join(lines) + "\n"
+
+
+def _second_stage(fields):
+    """The comparator's second-stage device: gate on n1, channel between n2 and VSS."""
+    return len(fields) > 5 and fields[0].startswith("x") and fields[2] == "n1" and sorted(fields[1:4:2]) == ["n2", "vss"]
+
+
+def _second_stage_gate(fields):
+    return fields[:2] + ["loop_load"] + fields[3:]
+
+
+def _gate_tie(fields):
+    """The mirror's gate tie: a res_high_po between IBIAS and VBN."""
+    return len(fields) > 4 and "res_high_po" in fields[4] and sorted(fields[1:3]) == ["ibias", "vbn"]
+
+
+def _gate_tie_end(fields):
+    return [("loop_source" if index in (1, 2) and field.lower() == "vbn" else field) for index, field in enumerate(fields)]
+
+
+def opened_netlist(text):
+    text = open_loop(text, "comparator", _second_stage, _second_stage_gate, "n1", "loop_load",
+                     "vac_comparator", "iac_comparator")
+    return open_loop(text, "hyst_mirror", _gate_tie, _gate_tie_end, "loop_source", "VBN",
+                     "vac_mirror", "iac_mirror")
+
+
+def loop_gain(forward, back, source_current):
+    """Loop gain from voltage and current injection at one break, by Middlebrook's double injection.
+
+    forward and back are the load-side and source-side voltages under the voltage test, and
+    source_current the share of a unit test current that flows into the source side. Then
+    1 / (1 + T) = 1 / (1 + Tv) + 1 / (1 + Ti).
+    """
+    voltage = -np.asarray(back) / np.asarray(forward)
+    current = np.asarray(source_current) / (1 - np.asarray(source_current))
+    return (voltage * current - 1) / (voltage + current + 2)
+
+
+def margin(frequency, gain):
+    """Low-frequency gain (dB), unity-gain frequency (Hz) and phase margin (degrees) of a loop gain."""
+    frequency, gain = np.asarray(frequency, dtype=float), np.asarray(gain, dtype=complex)
+    if len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
+        raise wave.MeasureError("the loop gain needs at least three rising frequencies")
+    if not np.all(np.isfinite(gain)):
+        raise wave.MeasureError("the loop gain is not finite")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 45:
+        raise wave.MeasureError(f"the loop gain starts at {phase[0]:.0f} degrees, so the loop is not negative feedback")
+    size = np.abs(gain)
+    if size[0] <= 1:
+        raise wave.MeasureError(f"the loop gain is {size[0]:.3g} at {frequency[0]:g} Hz, so it never crosses unity")
+    below = np.flatnonzero(size < 1)
+    if not len(below):
+        raise wave.MeasureError(f"the loop gain is still above unity at {frequency[-1]:g} Hz")
+    stop = int(below[0])
+    share = math.log(size[stop - 1]) / math.log(size[stop - 1] / size[stop])
+    crossing = math.exp(math.log(frequency[stop - 1]) + share * math.log(frequency[stop] / frequency[stop - 1]))
+    at = phase[stop - 1] + share * (phase[stop] - phase[stop - 1])
+    return 20 * math.log10(size[0]), crossing, 180 + at
+
+
+def _complex_columns(path, names):
+    data = wave.read(path)
+    data.need(*(f"{name}_{part}" for name in names for part in ("re", "im")))
+    return data.time, [data[f"{name}_re"] + 1j * data[f"{name}_im"] for name in names]
+
+
+def _injections(folder, stem):
+    frequency, (forward, back) = _complex_columns(os.path.join(folder, f"{stem}_voltage.dat"), ("forward", "back"))
+    other, (source,) = _complex_columns(os.path.join(folder, f"{stem}_current.dat"), ("source",))
+    if len(other) != len(frequency) or np.any(np.abs(other - frequency) > 1e-6 * frequency):
+        raise wave.MeasureError(f"{stem}: the two injections ran at different frequencies")
+    return margin(frequency, loop_gain(forward, back, source))
+
+
+def loop():
+    folder = wave.run_dir()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ.get(name, "")):
+            raise wave.MeasureError(f"{name} names no file")
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    with open(os.path.join(root, "benches", "comp_loop.sp")) as handle:
+        title, body = handle.read().split("\n", 1)
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        cells = opened_netlist(handle.read())
+    with open(os.path.join(folder, "cells_opened.spice"), "w") as handle:
+        handle.write(cells)
+    with open(os.path.join(folder, "loop.sp"), "w") as handle:
+        handle.write(f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include cells_opened.spice\n{body}")
+    done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "loop.log"), "w") as handle:
+        handle.write(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"^\s*(error|fatal)\b|aborted", done.stdout + done.stderr, re.I | re.M):
+        raise wave.MeasureError(f"ngspice failed on loop.sp, see {folder}/loop.log")
+
+    levels = [float(value) for value in re.findall(r"^pump_v = (\S+)\s*$", done.stdout, re.M)]
+    vin = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if len(levels) != 2 or not (levels[0] < 0.1 * vin and levels[1] > 0.9 * vin):
+        raise wave.MeasureError(f"PUMP at the two operating points is {levels}, expected low then high")
+    for stem, prefix in (("comparator_low", "clamp_low"), ("comparator_high", "clamp_high"), ("mirror", "mirror")):
+        gain_db, crossing, phase_margin = _injections(folder, stem)
+        wave.emit(f"{prefix}_gain_db", gain_db)
+        wave.emit(f"{prefix}_unity_mhz", crossing / 1e6)
+        wave.emit(f"{prefix}_margin_deg", phase_margin)
+
+
 if __name__ == "__main__":
-    raise SystemExit(wave.main({"overdrive": overdrive, "noise": noise}))
+    raise SystemExit(wave.main({"overdrive": overdrive, "noise": noise, "loop": loop}))

@@ -134,3 +134,94 @@ def test_pump_state(tmp_path):
     log.write_text("lower = 0.69\n")
     with pytest.raises(wave.MeasureError, match="0 lines"):
         datasheet.pump_state(str(log), VIN)
+
+
+def two_pole_case(frequency, gain=1000.0, first=1e5, second=1e7, source=10e3, load=50e3):
+    """Injection results at a break with a source and a load impedance, for a known loop gain."""
+    s = 2j * np.pi * frequency
+    loop = gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+    ratio = source / load
+    # Middlebrook: Tv = T (1 + Zs/Zl) + Zs/Zl, Ti = T (1 + Zl/Zs) + Zl/Zs
+    voltage = loop * (1 + ratio) + ratio
+    current = loop * (1 + 1 / ratio) + 1 / ratio
+    forward = np.ones_like(s)
+    back = -voltage * forward
+    share = current / (1 + current)
+    return loop, forward, back, share
+
+
+def test_loop_gain_from_both_injections():
+    frequency = np.logspace(3, 9, 121)
+    loop, forward, back, share = two_pole_case(frequency)
+    assert np.allclose(datasheet.loop_gain(forward, back, share), loop, rtol=1e-9)
+    # the voltage test alone overstates this loop
+    assert not np.allclose(-back / forward, loop, rtol=0.1)
+
+
+def test_margin_of_two_poles():
+    frequency = np.logspace(3, 10, 281)
+    loop, *_ = two_pole_case(frequency)
+    gain_db, crossing, phase_margin = datasheet.margin(frequency, loop)
+    # |T| = 1 where f^2 (1 + f^2 / 1e14) = 1e16, so f = 2.7e7 Hz
+    expected = math.sqrt((-1e14 + math.sqrt(1e28 + 4e30)) / 2 * 1e0)
+    assert gain_db == pytest.approx(60, abs=0.01)
+    assert crossing == pytest.approx(expected, rel=0.01)
+    phase = math.degrees(math.atan(expected / 1e5) + math.atan(expected / 1e7))
+    assert phase_margin == pytest.approx(180 - phase, abs=0.5)
+
+
+def test_margin_rejects_bad_loops():
+    frequency = np.logspace(3, 10, 281)
+    loop, *_ = two_pole_case(frequency)
+    with pytest.raises(wave.MeasureError, match="not negative feedback"):
+        datasheet.margin(frequency, -loop)
+    with pytest.raises(wave.MeasureError, match="never crosses"):
+        datasheet.margin(frequency, loop / 1e4)
+    with pytest.raises(wave.MeasureError, match="still above"):
+        datasheet.margin(frequency[:100], loop[:100])
+    loop[7] = np.nan
+    with pytest.raises(wave.MeasureError, match="not finite"):
+        datasheet.margin(frequency, loop)
+
+
+NETLIST = """.subckt hyst_mirror VSS IBIAS HYST0 HYST1 ITH IBP VBN
+X20 VBN IBIAS VSS sky130_fd_pr__res_high_po_0p35 l=3.5
+X1 VSS VBN IBP VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+.ends hyst_mirror
+.subckt comparator VIN VSS INP INM PUMP PUMPB IBP ITH PD PDB
+X9 VSS n1 n2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5
+X21 n1 n2 tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X71 VSS n2 PUMP VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+.ends comparator
+"""
+
+
+def test_opened_netlist():
+    text = datasheet.opened_netlist(NETLIST)
+    assert "X9 VSS loop_load n2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5" in text
+    assert "X20 loop_source IBIAS VSS sky130_fd_pr__res_high_po_0p35 l=3.5" in text
+    assert "X21 n1 n2 tail VSS" in text and "X1 VSS VBN IBP VSS" in text
+    comparator = text[text.index(".subckt comparator"):]
+    assert comparator.index("vloop loop_load n1 dc 0 ac {vac_comparator}") < comparator.index(".ends comparator")
+    assert "iloop 0 VBN dc 0 ac {iac_mirror}" in text[:text.index(".ends hyst_mirror")]
+
+
+def test_opened_netlist_needs_exactly_one_device():
+    with pytest.raises(wave.MeasureError, match="2 devices of comparator"):
+        datasheet.opened_netlist(NETLIST.replace("X71 VSS n2 PUMP", "X72 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5\nX71 VSS n2 PUMP"))
+    with pytest.raises(wave.MeasureError, match="0 devices of hyst_mirror"):
+        datasheet.opened_netlist(NETLIST.replace("res_high_po_0p35", "res_xhigh"))
+    with pytest.raises(wave.MeasureError, match="0 subcircuits comparator"):
+        datasheet.opened_netlist(NETLIST.replace("comparator", "other"))
+    with pytest.raises(wave.MeasureError, match="second line"):
+        datasheet.opened_netlist(NETLIST.replace("w=2 l=0.5", "w=2\n+ l=0.5"))
+
+
+def test_loop_needs_its_inputs(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    with pytest.raises(wave.MeasureError, match="SIGNOFF_HEADER names no file"):
+        datasheet.loop()
+    with pytest.raises(wave.MeasureError, match="no such data file"):
+        datasheet._injections(str(tmp_path), "mirror")
