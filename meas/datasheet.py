@@ -200,26 +200,31 @@ def loop_gain(forward, back, source_current):
 
 
 def margin(frequency, gain):
-    """Low-frequency gain (dB), unity-gain frequency (Hz) and phase margin (degrees) of a loop gain."""
+    """Low-frequency gain and peak (dB), unity-gain frequency (Hz) and phase margin (degrees) of a loop gain.
+
+    A loop whose gain stays under unity has no crossing, and its frequency and margin are None.
+    Otherwise the margin is taken at the last crossing down through unity.
+    """
     frequency, gain = np.asarray(frequency, dtype=float), np.asarray(gain, dtype=complex)
     if len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
         raise wave.MeasureError("the loop gain needs at least three rising frequencies")
     if not np.all(np.isfinite(gain)):
         raise wave.MeasureError("the loop gain is not finite")
+    size = np.abs(gain)
+    low_db, peak_db = 20 * math.log10(size[0]), 20 * math.log10(size.max())
+    if size.max() < 1:
+        return low_db, peak_db, None, None
     phase = np.degrees(np.unwrap(np.angle(gain)))
     if abs(phase[0]) > 45:
         raise wave.MeasureError(f"the loop gain starts at {phase[0]:.0f} degrees, so the loop is not negative feedback")
-    size = np.abs(gain)
-    if size[0] <= 1:
-        raise wave.MeasureError(f"the loop gain is {size[0]:.3g} at {frequency[0]:g} Hz, so it never crosses unity")
-    below = np.flatnonzero(size < 1)
-    if not len(below):
+    down = np.flatnonzero((size[:-1] >= 1) & (size[1:] < 1))
+    if not len(down):
         raise wave.MeasureError(f"the loop gain is still above unity at {frequency[-1]:g} Hz")
-    stop = int(below[0])
+    stop = int(down[-1]) + 1
     share = math.log(size[stop - 1]) / math.log(size[stop - 1] / size[stop])
     crossing = math.exp(math.log(frequency[stop - 1]) + share * math.log(frequency[stop] / frequency[stop - 1]))
     at = phase[stop - 1] + share * (phase[stop] - phase[stop - 1])
-    return 20 * math.log10(size[0]), crossing, 180 + at
+    return low_db, peak_db, crossing, 180 + at
 
 
 def _complex_columns(path, names):
@@ -261,10 +266,12 @@ def loop():
     if len(levels) != 2 or not (levels[0] < 0.1 * vin and levels[1] > 0.9 * vin):
         raise wave.MeasureError(f"PUMP at the two operating points is {levels}, expected low then high")
     for stem, prefix in (("comparator_low", "clamp_low"), ("comparator_high", "clamp_high"), ("mirror", "mirror")):
-        gain_db, crossing, phase_margin = _injections(folder, stem)
+        gain_db, peak_db, crossing, phase_margin = _injections(folder, stem)
         wave.emit(f"{prefix}_gain_db", gain_db)
-        wave.emit(f"{prefix}_unity_mhz", crossing / 1e6)
-        wave.emit(f"{prefix}_margin_deg", phase_margin)
+        wave.emit(f"{prefix}_peak_db", peak_db)
+        if crossing is not None:
+            wave.emit(f"{prefix}_unity_mhz", crossing / 1e6)
+            wave.emit(f"{prefix}_margin_deg", phase_margin)
 
 
 if __name__ == "__main__":

@@ -161,10 +161,10 @@ def test_loop_gain_from_both_injections():
 def test_margin_of_two_poles():
     frequency = np.logspace(3, 10, 281)
     loop, *_ = two_pole_case(frequency)
-    gain_db, crossing, phase_margin = datasheet.margin(frequency, loop)
+    gain_db, peak_db, crossing, phase_margin = datasheet.margin(frequency, loop)
     # |T| = 1 where f^2 (1 + f^2 / 1e14) = 1e16, so f = 2.7e7 Hz
     expected = math.sqrt((-1e14 + math.sqrt(1e28 + 4e30)) / 2 * 1e0)
-    assert gain_db == pytest.approx(60, abs=0.01)
+    assert gain_db == pytest.approx(60, abs=0.01) and peak_db == pytest.approx(60, abs=0.01)
     assert crossing == pytest.approx(expected, rel=0.01)
     phase = math.degrees(math.atan(expected / 1e5) + math.atan(expected / 1e7))
     assert phase_margin == pytest.approx(180 - phase, abs=0.5)
@@ -175,8 +175,8 @@ def test_margin_rejects_bad_loops():
     loop, *_ = two_pole_case(frequency)
     with pytest.raises(wave.MeasureError, match="not negative feedback"):
         datasheet.margin(frequency, -loop)
-    with pytest.raises(wave.MeasureError, match="never crosses"):
-        datasheet.margin(frequency, loop / 1e4)
+    gain_db, peak_db, crossing, phase_margin = datasheet.margin(frequency, loop / 1e4)
+    assert (gain_db, crossing, phase_margin) == (pytest.approx(-20, abs=0.01), None, None)
     with pytest.raises(wave.MeasureError, match="still above"):
         datasheet.margin(frequency[:100], loop[:100])
     loop[7] = np.nan
@@ -194,6 +194,18 @@ X21 n1 n2 tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X71 VSS n2 PUMP VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
 .ends comparator
 """
+
+
+def test_margin_takes_the_last_crossing():
+    # a loop that rises through unity, peaks and falls again
+    frequency = np.logspace(3, 10, 281)
+    s = 2j * np.pi * frequency
+    loop = 0.5 * (1 + s / (2 * np.pi * 1e5)) / ((1 + s / (2 * np.pi * 1e7)) ** 2)
+    gain_db, peak_db, crossing, phase_margin = datasheet.margin(frequency, loop)
+    assert gain_db == pytest.approx(-6.02, abs=0.01) and peak_db > 0
+    # well above the poles |T| = 0.5e9 / f, with a zero and two poles, so 90 degrees are left
+    assert crossing == pytest.approx(5e8, rel=0.02)
+    assert phase_margin == pytest.approx(90, abs=2)
 
 
 def test_opened_netlist():
