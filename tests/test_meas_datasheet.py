@@ -203,9 +203,11 @@ def test_margin_takes_the_last_crossing():
     loop = 0.5 * (1 + s / (2 * np.pi * 1e5)) / ((1 + s / (2 * np.pi * 1e7)) ** 2)
     gain_db, peak_db, crossing, phase_margin = datasheet.margin(frequency, loop)
     assert gain_db == pytest.approx(-6.02, abs=0.01) and peak_db > 0
-    # well above the poles |T| = 0.5e9 / f, with a zero and two poles, so 90 degrees are left
+    # well above the poles |T| = 0.5e9 / f, with a zero and two poles, so about 90 degrees are left
     assert crossing == pytest.approx(5e8, rel=0.02)
-    assert phase_margin == pytest.approx(90, abs=2)
+    phase = math.degrees(math.atan(crossing / 1e5) - 2 * math.atan(crossing / 1e7))
+    assert phase_margin == pytest.approx(180 + phase, abs=0.2)
+    assert phase_margin == pytest.approx(92.3, abs=0.5)
 
 
 def test_opened_netlist():
