@@ -2,7 +2,8 @@ CONFIG := signoff/leira.toml
 BENCH ?= converter
 CORNER ?= tt
 
-.PHONY: all run test bench rtl setup clean plots layout layout-plots crossings mismatch
+.PHONY: all run test bench rtl setup clean plots layout layout-plots crossings mismatch \
+	datasheet-runs datasheet-plots datasheet-characteristics
 
 all: run
 
@@ -65,3 +66,36 @@ mismatch: setup layout
 	sweeps/logged.sh build/mismatch/comp_offset.log \
 	  signoff sim $(CONFIG) comp_offset --corner tt --samples 200 -j 2 --out build/mismatch/signoff
 	python3 -m sweeps.mismatch build/mismatch/comp_offset.log build/mismatch/signoff/spec/comp_offset tt doc/mismatch.rst
+
+# outside CI: the datasheet's runs, one simulation at a time, each bench and corner in its own folder
+# comp_overdrive, comp_noise and comp_loop have no row, so signoff run leaves them out
+DATASHEET := build/datasheet
+DATASHEET_CORNERS := tt ss_cold ff_hot
+DATASHEET_BENCHES := comp_hyst comp_overdrive comp_noise comp_loop
+CHARACTERISTICS_BENCHES := comp_delay comp_icmr comp_current powerdown seq_restart converter
+
+datasheet-runs: setup rtl layout
+	mkdir -p $(DATASHEET)
+	for bench in $(DATASHEET_BENCHES); do for corner in $(DATASHEET_CORNERS); do \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --out $(DATASHEET)/$${bench}_$$corner \
+	    > $(DATASHEET)/$${bench}_$$corner.log || exit 1; \
+	done; done
+	signoff sim $(CONFIG) $(CHARACTERISTICS_BENCHES) -j 1 --out $(DATASHEET)/characteristics \
+	  > $(DATASHEET)/characteristics.log
+
+# the 200 samples of make mismatch
+MISMATCH_RUN ?= build/mismatch/signoff/spec/comp_offset
+
+datasheet-plots: setup
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 doc/plots/hysteresis.py $(foreach corner,$(DATASHEET_CORNERS),$(corner)=$(DATASHEET)/comp_hyst_$(corner)) doc/img/hysteresis.png
+	python3 doc/plots/overdrive.py $(foreach corner,$(DATASHEET_CORNERS),$(corner)=$(DATASHEET)/comp_overdrive_$(corner)) doc/img/overdrive.png
+	python3 doc/plots/offset_histogram.py $(MISMATCH_RUN) doc/img/offset_histogram.png
+	python3 doc/plots/wakeup.py $(DATASHEET)/characteristics/spec/converter/tt/converter.dat doc/img/wakeup_tt.png \
+	  --title "wake-up at tt, extracted comparator and hyst_mirror"
+
+# RUN names the run in the page, and VALUES may name the values.csv of a CI run instead
+VALUES ?= $(DATASHEET)/characteristics/spec/values.csv $(foreach corner,$(DATASHEET_CORNERS),$(DATASHEET)/comp_hyst_$(corner)/spec/values.csv)
+RUN ?= the datasheet runs of make datasheet-runs at commit $(shell git rev-parse --short HEAD)
+datasheet-characteristics:
+	python3 doc/plots/characteristics.py $(VALUES) --run "$(RUN)"

@@ -175,11 +175,16 @@ def _row(text, path):
     return rows[0]
 
 
+def offsets(samples):
+    """Offset of every sample that gave figures, in mV, in sample order."""
+    return [sample.figures["offset_mv"] for sample in samples if sample.figures]
+
+
 def statistics(samples):
     good = [sample for sample in samples if sample.figures]
-    offsets = [sample.figures["offset_mv"] for sample in good]
+    offsets_mv = offsets(samples)
     hysteresis = [sample.figures["upper01_mv"] - sample.figures["lower01_mv"] for sample in good]
-    offset = spread(offsets)
+    offset = spread(offsets_mv)
     return {
         "count": len(samples),
         "good": len(good),

@@ -142,3 +142,8 @@ def test_log_must_name_the_schematic_cells(run):
     with open(log, "w") as handle:
         handle.write(text.replace("Not a sign-off. Schematic of comparator; runs in build/mismatch/signoff/spec\n", ""))
     assert mismatch.main([log, folder, "tt", str(tmp_path / "mismatch.rst")]) == 1
+
+
+def test_offsets_leave_out_failed_samples(run):
+    _, folder, _ = run
+    assert mismatch.offsets(mismatch.read_samples(folder, "tt")) == [1.0, -2.0, 3.0, -1.0]
