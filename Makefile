@@ -80,8 +80,10 @@ datasheet-runs: setup rtl layout
 	  signoff sim $(CONFIG) $$bench --corner $$corner --out $(DATASHEET)/$${bench}_$$corner \
 	    > $(DATASHEET)/$${bench}_$$corner.log || exit 1; \
 	done; done
+	# a missed row, such as the open loop_delay_slow_hot, is printed in the page, but a failed run stops here
 	signoff sim $(CONFIG) $(CHARACTERISTICS_BENCHES) -j 1 --out $(DATASHEET)/characteristics \
-	  > $(DATASHEET)/characteristics.log
+	  > $(DATASHEET)/characteristics.log || ! grep -E "runs? failed|exited with|ngspice:" $(DATASHEET)/characteristics.log
+	test -s $(DATASHEET)/characteristics/spec/values.csv
 
 # the 200 samples of make mismatch
 MISMATCH_RUN ?= build/mismatch/signoff/spec/comp_offset
@@ -96,6 +98,6 @@ datasheet-plots: setup
 
 # RUN names the run in the page, and VALUES may name the values.csv of a CI run instead
 VALUES ?= $(DATASHEET)/characteristics/spec/values.csv $(foreach corner,$(DATASHEET_CORNERS),$(DATASHEET)/comp_hyst_$(corner)/spec/values.csv)
-RUN ?= the datasheet runs of make datasheet-runs at commit $(shell git rev-parse --short HEAD)
+RUN ?= make datasheet-runs at commit $(shell git rev-parse --short HEAD)
 datasheet-characteristics:
 	python3 doc/plots/characteristics.py $(VALUES) --run "$(RUN)"

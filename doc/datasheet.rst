@@ -6,6 +6,8 @@ Leira is a hard macro that makes a 0.70 V retention and idle rail at up to 1 mA 
 
 Every figure on this page names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted" means the comparator and hyst_mirror simulated from their drawn layouts (Magic, capacitance only), with every other block from its schematic with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low).
 
+Unless a figure names another run, it comes from `make datasheet-runs` on the cells of commit e78bf47, on 2026-12-25. That target runs comp_hyst, comp_overdrive, comp_noise and comp_loop at each corner with `signoff sim signoff/leira.toml BENCH --corner C --out build/datasheet/BENCH_C`, and then the other benches of the characteristics in one `signoff sim signoff/leira.toml comp_delay comp_icmr comp_current powerdown seq_restart converter -j 1 --out build/datasheet/characteristics`. `make datasheet-plots` draws the curves from those runs.
+
 † marks a figure at ff_hot. Its 1.98 V lies 30 mV past the range of 0 to 1.95 V for which the kit's device models are stated.
 
 Block diagram
@@ -161,13 +163,13 @@ EN falling clears the sequencer at once and returns the macro to power-down. The
      - ss_cold
      - ff_hot
    * - EN crossing VIN/2 to VOUT first at 0.680 V (us)
-     - WAKE_TT
-     - WAKE_SS
-     - WAKE_FF †
+     - 0.854
+     - 0.925
+     - 0.834 †
    * - READY after PUMP first falls (ns)
-     - READY_TT
-     - READY_SS
-     - READY_FF †
+     - 53
+     - 40
+     - 56 †
 
 .. note::
 
@@ -272,7 +274,7 @@ Wake-up
 
 .. image:: img/wakeup_tt.png
 
-The first 1.5 us of `signoff sim signoff/leira.toml converter --corner tt` (WAKEUP_RUN), extracted. EN rises at 0.1 us, PUMP rises once the bias is released, the clock is ungated 32 cycles later and the rail charges. READY follows the first fall of PUMP, and the loop then regulates with single-cycle bursts.
+The first 1.5 us of `signoff sim signoff/leira.toml converter --corner tt` (the converter run of `make datasheet-runs`), extracted. EN rises at 0.1 us, PUMP rises once the bias is released, the clock is ungated 32 cycles later and the rail charges. READY follows the first fall of PUMP, and the loop then regulates with single-cycle bursts.
 
 Efficiency and ripple from the model
 ------------------------------------
@@ -370,21 +372,21 @@ The power stage and flying capacitor are not drawn yet. The converter bench prin
      - ss_cold
      - ff_hot
    * - Highest CT (V)
-     - CT_TT
-     - CT_SS
-     - CT_FF †
+     - 1.806
+     - 1.655
+     - 1.993 †
    * - Lowest CB (V)
-     - CB_TT
-     - CB_SS
-     - CB_FF †
+     - -0.554
+     - -0.546
+     - -0.564 †
    * - Peak VIN pin current in wake-up (mA)
-     - IPIN_TT
-     - IPIN_SS
-     - IPIN_FF †
+     - 38.1
+     - 20.9
+     - 57.8 †
    * - Peak VIN pin current in regulation (mA)
-     - IREG_TT
-     - IREG_SS
-     - IREG_FF †
+     - 16.3
+     - 8.9
+     - 26.4 †
 
 CB is pulled below VSS in the parallel phases of wake-up and of regulation, until the drains of S3 and S4 clamp it, and injects current into the substrate while it is there. The drawn stage must therefore have an n-well guard ring at VIN around S3, S4 and CB. S2 has its body on VOUT in an isolated p-well, which needs a deep n-well. The VIN and VSS straps must carry the peak pin current above, which comes from the first series phases with the rail near 0 V.
 
