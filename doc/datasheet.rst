@@ -153,9 +153,9 @@ While EN is low the sequencer holds BIAS_EN, CLKEN and READY low, the bias is cu
 #. CLKEN rises and the clock gate passes clock cycles whenever PUMP is high. The rail, which starts discharged, charges in about 0.17 us at 1 mA.
 #. READY rises when PUMP, through a two-stage synchroniser, is first seen low, that is once the rail has passed its upper trip. The clock of the sequencer then stops.
 
-EN falling clears the sequencer at once and returns the macro to power-down. The counts were read from `signoff sim signoff/leira.toml seq_restart` (2, 32 and 3 cycles at every corner), and the same bench shows a clean restart after a short EN pulse and after EN falls during the count.
+EN falling clears the sequencer at once and returns the macro to power-down. The counts were read from the seq_restart runs of `make datasheet-runs` (2, 32 and 3 cycles at every corner, schematic), and the same bench shows a clean restart after a short EN pulse and after EN falls during the count.
 
-.. list-table:: Wake-up, from `signoff sim signoff/leira.toml converter --corner C`, extracted
+.. list-table:: Wake-up, from the converter runs of `make datasheet-runs`, extracted
    :header-rows: 1
 
    * - Figure
@@ -364,7 +364,7 @@ Conditions for the floorplan
 
 The power stage and flying capacitor are not drawn yet. The converter bench prints the extremes that their floorplan must respect, over the whole run of wake-up and regulation at 1 mA.
 
-.. list-table:: From `signoff sim signoff/leira.toml converter --corner C`, extracted
+.. list-table:: From the converter runs of `make datasheet-runs`, extracted
    :header-rows: 1
 
    * - Figure
