@@ -4,10 +4,11 @@
 xclkand CLK EN VSS VSS VIN VIN CLKG sky130_fd_sc_hd__and2_2
 cw_clkg CLKG VSS 8f
 
-* sequencer clock stops once the rail is up
-xreadyinv READY VSS VSS VIN VIN READY_N sky130_fd_sc_hd__inv_1
-xseqgate CLKG READY_N VSS VSS VIN VIN CLKS sky130_fd_sc_hd__dlclkp_1
-cw_ready_n READY_N VSS 2f
+* sequencer clock stops once the rail is up, and runs again while PUMP is high
+* the sequencer times how long PUMP stays high, so that READY can drop if the rail is not up
+xseqwake PUMP READY VSS VSS VIN VIN SEQ_WAKE sky130_fd_sc_hd__nand2b_1
+xseqgate CLKG SEQ_WAKE VSS VSS VIN VIN CLKS sky130_fd_sc_hd__dlclkp_1
+cw_seq_wake SEQ_WAKE VSS 2f
 cw_clks CLKS VSS 4f
 
 * sequencer, from cells/sequencer_cosim.spice (icarus) or the flow's gate netlist
