@@ -138,10 +138,10 @@ module leira_model (
     // clock and with en
     assign clk_enabled = clk && en;
 
-    // sequencer clock, kit clock gate enabled by READY_N
+    // sequencer clock, kit clock gate enabled by PUMP or READY_N
     always_latch begin
         if (!clk_enabled)
-            seq_clock_open = !ready;
+            seq_clock_open = pump || !ready;
         seq_clock = clk_enabled && seq_clock_open;
     end
 
