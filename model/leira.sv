@@ -25,8 +25,8 @@ module leira_model (
     // comparator trips relative to vref, and delays from a trip crossing to pump
     real upper_mv [4];
     real lower_mv [4];
-    real delay_rise_ns;
-    real delay_fall_ns;
+    real delay_rise_ns [4];
+    real delay_fall_ns [4];
 
     // clock path and power stage
     real phase_delay_ns;
@@ -79,6 +79,7 @@ module leira_model (
         return fallback;
     endfunction
 
+    // parameters, defaulting to the figures of the model testbench's block runs at tt
     initial begin
         vin_start     = plusarg("vin", 1.8);
         vin_end       = plusarg("vin_end", vin_start < 1.7 ? vin_start + 0.04 : vin_start - 0.04);
@@ -90,30 +91,36 @@ module leira_model (
         cout_nf       = plusarg("cout_nf", 2.0);
         rsupply_ohm   = plusarg("rsupply_ohm", 0.5);
 
-        upper_mv[0]   = plusarg("upper00_mv", 1.9);
-        lower_mv[0]   = plusarg("lower00_mv", -1.9);
-        upper_mv[1]   = plusarg("upper01_mv", 3.8);
-        lower_mv[1]   = plusarg("lower01_mv", -3.8);
-        upper_mv[2]   = plusarg("upper10_mv", 5.7);
-        lower_mv[2]   = plusarg("lower10_mv", -5.7);
-        upper_mv[3]   = plusarg("upper11_mv", 7.5);
-        lower_mv[3]   = plusarg("lower11_mv", -7.5);
-        delay_rise_ns = plusarg("delay_rise_ns", 8.0);
-        delay_fall_ns = plusarg("delay_fall_ns", 2.6);
+        upper_mv[0]   = plusarg("upper00_mv", 1.987);
+        lower_mv[0]   = plusarg("lower00_mv", -1.868);
+        upper_mv[1]   = plusarg("upper01_mv", 3.832);
+        lower_mv[1]   = plusarg("lower01_mv", -3.777);
+        upper_mv[2]   = plusarg("upper10_mv", 5.688);
+        lower_mv[2]   = plusarg("lower10_mv", -5.678);
+        upper_mv[3]   = plusarg("upper11_mv", 7.527);
+        lower_mv[3]   = plusarg("lower11_mv", -7.579);
+        delay_rise_ns[0] = plusarg("delay_rise00_ns", 9.741);
+        delay_fall_ns[0] = plusarg("delay_fall00_ns", 4.927);
+        delay_rise_ns[1] = plusarg("delay_rise01_ns", 9.854);
+        delay_fall_ns[1] = plusarg("delay_fall01_ns", 4.964);
+        delay_rise_ns[2] = plusarg("delay_rise10_ns", 9.798);
+        delay_fall_ns[2] = plusarg("delay_fall10_ns", 4.955);
+        delay_rise_ns[3] = plusarg("delay_rise11_ns", 9.855);
+        delay_fall_ns[3] = plusarg("delay_fall11_ns", 4.98);
 
-        phase_delay_ns = plusarg("phase_delay_ns", 1.0);
-        dead_ns        = plusarg("dead_ns", 0.8);
-        r1_ohm         = plusarg("r1_ohm", 13.0);
-        r2_ohm         = plusarg("r2_ohm", 13.0);
-        r3_ohm         = plusarg("r3_ohm", 13.0);
-        r4_ohm         = plusarg("r4_ohm", 13.0);
-        cfly_pf        = plusarg("cfly_pf", 100.0);
-        cb_pf          = plusarg("cb_pf", 0.9);
+        phase_delay_ns = plusarg("phase_delay_ns", 1.128);
+        dead_ns        = plusarg("dead_ns", 0.9425);
+        r1_ohm         = plusarg("r1_ohm", 16.14);
+        r2_ohm         = plusarg("r2_ohm", 14.25);
+        r3_ohm         = plusarg("r3_ohm", 9.707);
+        r4_ohm         = plusarg("r4_ohm", 9.423);
+        cfly_pf        = plusarg("cfly_pf", 99.99);
+        cb_pf          = plusarg("cb_pf", 0.8831);
 
-        iq_pump_ua = plusarg("iq_pump_ua", 45.0);
-        iq_idle_ua = plusarg("iq_idle_ua", 45.0);
-        qdrive_pc  = plusarg("qdrive_pc", 2.5);
-        qclock_pc  = plusarg("qclock_pc", 0.1);
+        iq_pump_ua = plusarg("iq_pump_ua", 49.68);
+        iq_idle_ua = plusarg("iq_idle_ua", 48.79);
+        qdrive_pc  = plusarg("qdrive_pc", 2.747);
+        qclock_pc  = plusarg("qclock_pc", 0.0559);
 
         step_ns = plusarg("step_ns", 0.02);
     end
@@ -157,7 +164,7 @@ module leira_model (
     // comparator, lower-bound hysteretic
     // pump follows the decision by a transport delay, and rests low while the bias is off
     always @(decision)
-        pump_raw <= #((decision ? delay_rise_ns : delay_fall_ns)) decision;
+        pump_raw <= #(decision ? delay_rise_ns[hyst] : delay_fall_ns[hyst]) decision;
 
     assign pump = bias_en && pump_raw === 1'b1;
 
@@ -175,7 +182,7 @@ module leira_model (
         gclk_phase <= #(phase_delay_ns) gclk;
 
     always @(gclk)
-        gclk_late <= #((phase_delay_ns + dead_ns)) gclk;
+        gclk_late <= #(phase_delay_ns + dead_ns) gclk;
 
     assign series   = bias_en && gclk_phase === 1'b1 && gclk_late === 1'b1;
     assign parallel = bias_en && gclk_phase === 1'b0 && gclk_late === 1'b0;
