@@ -17,7 +17,8 @@ ven en_source 0 pwl(0 0 87n 0 87.1n {vdd} 93n {vdd} 93.1n 0
 xenbuf en_source 0 0 vin vin en sky130_fd_sc_hd__buf_1
 
 * pump low through the mid-count restart as with a charged rail, high through the final count,
-* low some cycles after clken, then pulsing while the sequencer clock is stopped
+* low some cycles after clken, then a two-period pulse, which wakes the stopped sequencer clock
+* and must leave READY high
 vpump pump_source 0 pwl(0 {vdd} 145n {vdd} 145.1n 0 645n 0 645.1n {vdd}
 + 1440n {vdd} 1440.1n 0 1600n 0 1600.1n {vdd} 1640n {vdd} 1640.1n 0)
 xpumpbuf pump_source 0 0 vin vin pump sky130_fd_sc_hd__buf_1

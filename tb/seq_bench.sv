@@ -1,11 +1,9 @@
 `timescale 1ns/1ps
 
-// one lane of power-ups with EN tied high and the rail at 0 V, each from a given state of the
-// sequencer's registers and of its clock gate's latch
-// A lane reuses its copy of the model, because the model's analog loop never stops and a copy for
-// every start would cost the whole run for each. Between starts EN is low for two periods, then the
-// rail, the flying capacitor, the comparator and the clock latches are set back to their power-up
-// values, the registers are loaded and EN rises.
+// power-ups with EN tied high, one lane of them
+// Each lane reuses one copy of the model, because its analog loop never stops and a fresh copy for
+// every start would run for the whole bench. Between starts EN is low for two periods, then the
+// rail, flying capacitor, comparator and clock latches are set back to their power-up values.
 module seq_lane #(
     parameter int LANE = 0,
     parameter int LANES = 1,
@@ -71,21 +69,25 @@ module seq_lane #(
         end
     end
 
-    // named starts, then random ones
+    // named starts, then random ones drawn in turn from one seeded sequence, because neighbouring
+    // seeds give nearly equal first draws
     // bit order: en_meta en_sync count clken_q pump_low_meta pump_low_sync pump_periods ready_q latch
     function automatic logic [STATE_BITS-1:0] start_state(input int number);
         int start_seed;
-        start_seed = SEED + number;
+        logic [STATE_BITS-1:0] draw;
+        start_seed = SEED;
+        for (int i = 0; i <= number; i++)
+            draw = $random(start_seed);
         case (number)
-            0: return '0;
-            1: return '1;
-            2: return 15'b11_11111_1_11_000_1_0;
-            3: return 15'b10_00000_0_00_000_1_0;
-            4: return 15'b10_11111_0_11_000_0_1;
-            5: return 15'b01_11111_1_11_000_1_0;
-            6: return 15'b11_11111_0_11_000_0_1;
-            7: return 15'b11_11111_1_11_000_0_1;
-            default: return $random(start_seed);
+            0: return '0;                         // all clear
+            1: return '1;                         // all set
+            2: return 15'b11_11111_1_11_000_1_0;  // done
+            3: return 15'b10_00000_0_00_000_1_0;  // READY with the bias off
+            4: return 15'b10_11111_0_11_000_0_1;  // count full with the bias off
+            5: return 15'b01_11111_1_11_000_1_0;  // done but en_meta low
+            6: return 15'b11_11111_0_11_000_0_1;  // count full, stale PUMP low
+            7: return 15'b11_11111_1_11_000_0_1;  // CLKEN, stale PUMP low
+            default: return draw;
         endcase
     endfunction
 
@@ -128,9 +130,9 @@ module seq_lane #(
         sequencer_edges = 0;
         ready_good = 1'b0;
         ready_dropped = 1'b0;
+        ready_from_state = 1'b0;
         power_up_ns = $realtime;
         en = 1'b1;
-        ready_from_state = ready === 1'b1;
     endtask
 
     // READY against the rail, every nanosecond
@@ -180,7 +182,7 @@ module seq_lane #(
         started = 0;
         false_ready_periods = 0.0;
         ready_latest_ns = 0.0;
-        seed = SEED - 1 - LANE;
+        seed = SEED + 7919 * (LANE + 1);
         for (index = LANE; index < STARTS; index += LANES) begin
             run_start(index);
             started++;
