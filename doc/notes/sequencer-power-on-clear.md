@@ -21,7 +21,7 @@ From any start READY can be wrong only until PUMP has been high for eight sequen
 
 ## Results
 
-`signoff sim signoff/leira.toml seq_bench --corner tt` (real-number model at its typical parameters, sequencer RTL) powers up 300 times with EN high, from 8 chosen states and 292 seeded random states of the registers and the clock gate's latch. It gave failures = 0, a worst wrong READY of 8.25 periods against the bound of 9, and READY up at most 970 ns after power-up. A scratch run of the same bench on the previous sequencer and clock gate gave 456 failures, most of them READY high with the bias off to the end of the run.
+`signoff sim signoff/leira.toml seq_bench --corner tt` (real-number model at its typical parameters, sequencer RTL) powers up 300 times with EN high, from 8 chosen states and 292 seeded random states of the registers and the clock gate's latch. It gave failures = 0, a worst wrong READY of 8.25 periods against the bound of 9, and READY up at most 970 ns after power-up. A scratch run of the same bench on the previous sequencer and clock gate gave 355 failures. In 230 starts READY stayed high with the rail low past the bound, in 115 of them to the end of the run with the sequencer clock stopped (79 with the bias off), and 10 starts set READY from a PUMP low left over from power-down.
 
 With the new logic and leira_logic, `signoff sim signoff/leira.toml converter --corner tt` (extracted comparator and hyst_mirror, other blocks schematic) gave a wake-up of 0.854 us, ready_ok = 1, regulating = 1 and 66.22% efficiency, against 66.28% from the same bench before the change. The small drop fits the clock gate's output now switching during bursts.
 
