@@ -65,3 +65,20 @@ mismatch: setup layout
 	sweeps/logged.sh build/mismatch/comp_offset.log \
 	  signoff sim $(CONFIG) comp_offset --corner tt --samples 200 -j 2 --out build/mismatch/signoff
 	python3 -m sweeps.mismatch build/mismatch/comp_offset.log build/mismatch/signoff/spec/comp_offset tt doc/mismatch.rst
+
+MODEL_CORNERS := tt ss_cold ff_hot
+
+.PHONY: model-records model-plots
+
+# outside CI: the model bench at each corner, one at a time, then the model's sweeps with each
+# corner's parameters and a transistor run at light load, then the record and its plots
+model-records: setup rtl layout
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/model/signoff_$$corner || exit 1; \
+	done
+	python3 -m model.records build/model doc/model_records.rst
+	$(MAKE) model-plots
+
+model-plots:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 doc/plots/model_records.py build/model doc/img

@@ -163,7 +163,7 @@ def compile_model(target):
 def run_model(folder, program, parameters):
     """Run the compiled model in folder with parameters as plusargs, and read what it wrote."""
     plusargs = [f"+{name}={value:.9g}" for name, value in parameters.items()]
-    run = subprocess.run(["vvp", "-n", str(program), "+out=model.dat", *plusargs],
+    run = subprocess.run(["vvp", "-n", str(pathlib.Path(program).resolve()), "+out=model.dat", *plusargs],
                          cwd=folder, capture_output=True, text=True)
     (folder / "model.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:

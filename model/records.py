@@ -2,7 +2,6 @@
 
 import concurrent.futures
 import csv
-import os
 import pathlib
 import re
 import subprocess
