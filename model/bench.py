@@ -172,6 +172,8 @@ def run_model(folder, program, parameters):
 
 
 def read_parameters(path):
+    if not pathlib.Path(path).is_file():
+        raise wave.MeasureError(f"{path}: no such file")
     parameters = {}
     for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), start=1):
         name, equals, value = line.partition(" = ")
