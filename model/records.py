@@ -236,7 +236,7 @@ def main():
     if len(sys.argv) != 3:
         print(f"usage: {sys.argv[0]} BUILD_FOLDER RECORD.rst", file=sys.stderr)
         return 2
-    base, record = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
+    base, record = pathlib.Path(sys.argv[1]).resolve(), pathlib.Path(sys.argv[2])
     try:
         program = base / "model.vvp"
         bench.compile_model(program)
