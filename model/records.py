@@ -18,7 +18,8 @@ LIGHT_LOAD_MA = 0.1
 LIGHT_CORNER = "tt"
 LOOP_CODE = 1
 WORKERS = 3
-FULL_SINK = "bload vout 0 i = 1m * tanh(v(vout) / 0.05)"
+# the sink appears twice in the testbench, as the load source and as the load current for the efficiency
+FULL_SINK = "1m * tanh(v(vout) / 0.05)"
 
 
 def corner_folder(base, corner):
@@ -85,9 +86,9 @@ def light_load_transistors(base):
     includes = [f".include {source / 'header.spice'}", f".include {source / 'cells.spice'}",
                 f".include {folder / 'stdcells.spice'}"]
     deck = bench.converter_deck(folder, includes)
-    if deck.count(FULL_SINK) != 1:
-        raise wave.MeasureError(f"the converter testbench no longer holds {FULL_SINK!r}")
-    deck = deck.replace(FULL_SINK, FULL_SINK.replace("1m *", f"{LIGHT_LOAD_MA}m *"))
+    if deck.count(FULL_SINK) != 2:
+        raise wave.MeasureError(f"the converter testbench no longer holds {FULL_SINK!r} twice")
+    deck = deck.replace(FULL_SINK, FULL_SINK.replace("1m", f"{LIGHT_LOAD_MA}m", 1))
     bench.simulate(folder, "converter", deck)
     figures, regulating = converter.measure_run(wave.read(str(folder / "converter.dat")))
     if not regulating:
@@ -118,9 +119,10 @@ def table(header, rows):
     return "\n".join(lines + [rule])
 
 
-def by_corner(results, sweep, values, figure, digits):
+def by_corner(results, sweep, values, figure, digits, label="{}"):
     found = {(corner, value): figures for kind, corner, value, figures in results if kind == sweep}
-    return [[value] + [f"{found[(corner, value)][figure]:.{digits}f}" for corner in CORNERS] for value in values]
+    return [[label.format(value)] + [f"{found[(corner, value)][figure]:.{digits}f}" for corner in CORNERS]
+            for value in values]
 
 
 PARAMETER_ROWS = (
@@ -210,7 +212,7 @@ def page(base, results, light_model, light_transistors):
         "",
         "1 mA and code 01.",
         "",
-        table(["VIN (V)"] + [f"{c} (V)" for c in corners], by_corner(results, "supply", SUPPLIES_V, "vout_mean_v", 4)),
+        table(["VIN (V)"] + [f"{c} (V)" for c in corners], by_corner(results, "supply", SUPPLIES_V, "vout_mean_v", 4, "{:.2f}")),
         "",
         "Light load against the transistors",
         "----------------------------------",
