@@ -40,6 +40,20 @@ Each parameter is a plusarg, and its default is the figure of the model testbenc
 
 The testbench then runs the model and its own copy of the converter testbench, on the same stimulus, and prints the difference of their mean rails.
 
+## Agreement
+
+Each row is from `signoff sim signoff/leira.toml model --corner CORNER`, run by `make model-records` on commits 019149d (tt) and ebf5417 (ss_cold, ff_hot), which differ only in how a parameter file is read, with the comparator and hyst_mirror extracted and every other block schematic. The model's mean rail is compared with the transistors' over the same window.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Mean rail, model (V) | 0.6994 | 0.6973 | 0.7069 |
+| Mean rail, transistors (V) | 0.7009 | 0.6984 | 0.7073 |
+| Difference (mV), at most 10 | 1.50 | 1.10 | 0.40 |
+| Ripple, model and transistors (mV) | 36.6, 37.0 | 32.2, 37.1 | 49.1, 50.1 |
+| Efficiency, model and transistors (%) | 66.2, 66.3 | 70.3, 70.6 | 60.8, 60.5 |
+
+The planted fault tests/faults/flying_cap_unit_side.patch draws the flying capacitor's units 50 um wide in place of 30 um. At ff_hot the model then gives 94.7 mV of ripple against the 80 mV of the row model_ripple, while the mean rails still agree within 0.40 mV (the same command at ff_hot on a patched copy of commit 019149d).
+
 ## Limits
 
 The comparator delays are taken on the rail's slopes at 1 mA, so light loads, where the rail falls more slowly, are the least certain. The switch resistances are constants, taken at a rail of 0.70 V. CT's own capacitance is left out, and so is the clamp of CB near −0.65 V in the first cycles of wake-up, which the testbench's figures do not see.
