@@ -84,7 +84,7 @@ DATASHEET_CORNERS := tt ss_cold ff_hot
 DATASHEET_BENCHES := comp_hyst comp_overdrive comp_noise comp_loop
 CHARACTERISTICS_BENCHES := comp_delay comp_icmr comp_current powerdown seq_restart converter
 
-datasheet-runs: setup rtl layout
+datasheet-runs: setup rtl flow layout
 	mkdir -p $(DATASHEET)
 	for bench in $(DATASHEET_BENCHES); do for corner in $(DATASHEET_CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner --out $(DATASHEET)/$${bench}_$$corner \
@@ -111,3 +111,20 @@ VALUES ?= $(DATASHEET)/characteristics/spec/values.csv $(foreach corner,$(DATASH
 RUN ?= make datasheet-runs at commit $(shell git rev-parse --short HEAD)
 datasheet-characteristics:
 	python3 doc/plots/characteristics.py $(VALUES) --run "$(RUN)"
+
+MODEL_CORNERS := tt ss_cold ff_hot
+
+.PHONY: model-records model-plots
+
+# outside CI: the model bench at each corner, one at a time, then the model's sweeps with each
+# corner's parameters and a transistor run at light load, then the record and its plots
+model-records: setup rtl flow layout
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/model/signoff_$$corner || exit 1; \
+	done
+	python3 -m model.records build/model doc/model_records.rst
+	$(MAKE) model-plots
+
+model-plots:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 doc/plots/model_records.py build/model doc/img
