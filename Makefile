@@ -78,10 +78,10 @@ mismatch: setup layout
 	python3 -m sweeps.mismatch build/mismatch/comp_offset.log build/mismatch/signoff/spec/comp_offset tt doc/mismatch.rst
 
 # outside CI: the datasheet's runs, one simulation at a time, each bench and corner in its own folder
-# comp_overdrive, comp_noise and comp_loop have no row, so signoff run leaves them out
+# comp_overdrive, comp_noise, comp_loop and logic_power have no row, so signoff run leaves them out
 DATASHEET := build/datasheet
 DATASHEET_CORNERS := tt ss_cold ff_hot
-DATASHEET_BENCHES := comp_hyst comp_overdrive comp_noise comp_loop
+DATASHEET_BENCHES := comp_hyst comp_overdrive comp_noise comp_loop logic_power
 CHARACTERISTICS_BENCHES := comp_delay comp_icmr comp_current powerdown seq_restart converter
 
 datasheet-runs: setup rtl flow layout

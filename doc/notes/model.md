@@ -13,7 +13,7 @@ The real-number model of Leira is the module leira_model in model/leira.sv. It r
 
 ## Blocks
 
-The clock is ANDed with EN. The sequencer's clock passes a latch-based gate enabled by NOT READY, which is kept in an always block of its own. The sequencer sees EN high for the first picosecond, as in the d_cosim wrapper, so that a low EN at time zero clears it.
+The clock is ANDed with EN. The sequencer's clock passes a latch-based gate enabled by PUMP or NOT READY, which is kept in an always block of its own. The sequencer sees EN high for the first picosecond, as in the d_cosim wrapper, so that a low EN at time zero clears it.
 
 The comparator sets PUMP when the rail falls below VREF plus the code's lower trip and clears it above VREF plus the upper trip. PUMP follows that decision by a transport delay, one for each edge and code, and rests low while BIAS_EN is low. The clock gate is a latch transparent while the clock is low, so GCLK is the clock while PUMP and CLKEN are high and never glitches.
 
