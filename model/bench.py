@@ -13,7 +13,6 @@ DECKS = ROOT / "model" / "decks"
 SOURCES = ("model/leira.sv", "model/testbench.sv", "rtl/sequencer.sv")
 SEQUENCER_VVP = ROOT / "build" / "rtl" / "sequencer.vvp"
 STDCELL_FILE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-STDCELLS = ("clkbuf_4", "buf_1", "buf_2", "buf_4", "and2_2", "inv_1", "dlclkp_1")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 # loop ramps of the rail through the trips at 1 mA, in mV/ns
@@ -60,13 +59,24 @@ def top_capacitors(nets):
     return "\n".join(lines)
 
 
+def stdcells():
+    """Kit cells named by the top netlist, the converter bench and the model's decks."""
+    sources = [ROOT / "cells" / "leira.spice", ROOT / "benches" / "converter.sp", *sorted(DECKS.glob("*.sp"))]
+    found = set()
+    for source in sources:
+        found.update(re.findall(r"\bsky130_fd_sc_hd__(\w+)", source.read_text()))
+    if not found:
+        raise wave.MeasureError("no kit cells named in the top netlist or the decks")
+    return sorted(found)
+
+
 def write_stdcells(path):
     library = pathlib.Path(os.environ.get("PDK_ROOT", "")) / STDCELL_FILE
     if not library.is_file():
         raise wave.MeasureError(f"{library}: no such file")
     text = library.read_text()
     blocks = []
-    for cell in STDCELLS:
+    for cell in stdcells():
         found = re.search(rf"^\.subckt sky130_fd_sc_hd__{cell} .*?^\.ends", text, re.M | re.S | re.I)
         if not found:
             raise wave.MeasureError(f"{library}: no subcircuit sky130_fd_sc_hd__{cell}")

@@ -1,4 +1,5 @@
 import os
+import re
 
 import pytest
 
@@ -59,3 +60,9 @@ def test_garbled_or_missing_parameters_fail(tmp_path):
         bench.read_parameters(os.path.join(CASES, "model_parameters_garbled.txt"))
     with pytest.raises(wave.MeasureError, match="no such file"):
         bench.read_parameters(tmp_path / "model_parameters.txt")
+
+
+def test_stdcells_follow_the_top_netlist():
+    text = (bench.ROOT / "cells" / "leira.spice").read_text()
+    named = set(re.findall(r"\bsky130_fd_sc_hd__(\w+)", text))
+    assert named and named <= set(bench.stdcells())
