@@ -1,4 +1,6 @@
 CONFIG := signoff/leira.toml
+comma := ,
+space := $(subst ,, )
 BENCH ?= converter
 CORNER ?= tt
 
@@ -67,9 +69,13 @@ plots: run
 	python3 doc/plots/converter_waves.py build/signoff/leira.sim.converter/spec/converter/tt/converter.dat doc/img/converter_tt.png --title "converter at tt, extracted comparator and hyst_mirror"
 
 # outside CI: every bench once at each crossing of the ranges, one run at a time
+# the model bench, the logic's own benches and the datasheet's benches without rows are left out
+CROSSING_BENCHES := comp_hyst comp_delay comp_offset comp_icmr comp_current powerdown seq_restart converter
+
 crossings: setup rtl flow layout
-	sweeps/crossings.sh comp_hyst comp_delay comp_offset comp_icmr comp_current powerdown seq_restart converter
-	python3 -m sweeps.crossings_table build/crossings doc/crossings.rst
+	sweeps/crossings.sh $(CROSSING_BENCHES)
+	python3 -m sweeps.crossings_table build/crossings doc/crossings.rst sweeps/crossings.toml \
+	  --benches $(subst $(space),$(comma),$(CROSSING_BENCHES))
 
 # outside CI: 200 seeded mismatch samples of the offset bench, two at a time
 mismatch: setup layout

@@ -20,6 +20,7 @@ PAIR = re.compile(rf"^(\w+)=({NUMBER})$")
 RESULT = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<rest>.*)$")
 ROW = re.compile(rf"^row (?P<name>\w+), (?P<verdict>met|missed)(?P<extra>[^:]*) on the (?P<netlist>[^:]+): "
                  rf"(?P<value>{NUMBER})(?: (?P<unit>\S+))? \((?P<limit>[^)]*)\) at (?P<where>.+)$")
+UNMEASURED = re.compile(r"^row (?P<name>\w+), not measured: (?P<reason>.+)$")
 CLOSING = re.compile(r"^Not a sign-off\. (?P<netlists>.+); runs in \S+$")
 MORE = re.compile(r"^(?P<rest>.*) and (?P<count>\d+) more$")
 OUT = re.compile(r"--out (?P<folder>\S+)")
@@ -51,6 +52,7 @@ class Run:
     results: dict = field(default_factory=dict)
     voids: dict = field(default_factory=dict)
     rows: list = field(default_factory=list)
+    unmeasured: list = field(default_factory=list)
     netlists: str = ""
 
 
@@ -129,6 +131,11 @@ def read_run(path, bench, stretch=()):
         where = f"{path}:{number}"
         if line.startswith("row "):
             match = ROW.match(line)
+            # a row of a void run is not measured, and the void result line gives the reason
+            unmeasured = UNMEASURED.match(line)
+            if not match and unmeasured:
+                run.unmeasured.append(unmeasured["name"])
+                continue
             if not match:
                 raise TableError(f"{where}: unread row line {line!r}")
             run.rows.append(Row(match["name"], match["verdict"], match["netlist"], match["value"],
@@ -160,6 +167,8 @@ def read_run(path, bench, stretch=()):
         raise TableError(f"{path}: no closing line, so the run did not finish")
     if not run.results and not run.voids:
         raise TableError(f"{path}: no result line")
+    if run.unmeasured and not run.voids:
+        raise TableError(f"{path}: rows not measured ({', '.join(run.unmeasured)}) with no void run")
     # a missed stretch row gates nothing, so signoff still exits 0
     missed = [row for row in run.rows if row.verdict == "missed" and row.name not in stretch]
     if run.exit == 0 and (missed or run.voids):
@@ -303,8 +312,15 @@ def bench_table(bench, runs, specs):
     return lines
 
 
-def page(folder, config, root):
+def page(folder, config, root, chosen=None):
     specs, benches = config_specs(config, root)
+    left_out = []
+    if chosen is not None:
+        unknown = [bench for bench in chosen if bench not in benches]
+        if unknown or not chosen:
+            raise TableError(f"benches {', '.join(unknown) or '(none)'} are not in {config}")
+        left_out = [bench for bench in benches if bench not in chosen]
+        benches = list(chosen)
     stretch = {name for name, spec in specs.items() if spec.get("stretch")}
     runs = {bench: {key: read_run(os.path.join(folder, f"{bench}.{key}.log"), bench, stretch)
                     for key, *_ in CROSSINGS}
@@ -331,6 +347,9 @@ def page(folder, config, root):
         lines += [f"   * - {heading}", f"     - {process}", f"     - {vin}", f"     - {temp}",
                   f"     - {passives}", f"     - ``{command}``"]
     lines.append("")
+    if left_out:
+        lines.append(f"The benches {', '.join(left_out)} of the configuration were not run at the crossings.")
+        lines.append("")
     lines.append(
         f"The runs were made at commit {', '.join(commits)} on {dates[0][:10]}"
         + (f" to {dates[-1][:10]}" if dates[-1][:10] != dates[0][:10] else "")
@@ -358,13 +377,17 @@ def page(folder, config, root):
 
 
 def main(argv):
+    chosen = None
+    if len(argv) >= 2 and argv[-2] == "--benches":
+        chosen = [bench for bench in argv[-1].split(",") if bench]
+        argv = argv[:-2]
     if len(argv) not in (2, 3):
-        print("usage: python3 -m sweeps.crossings_table FOLDER OUTPUT [CONFIG]", file=sys.stderr)
+        print("usage: python3 -m sweeps.crossings_table FOLDER OUTPUT [CONFIG] [--benches A,B]", file=sys.stderr)
         return 2
     folder, output = argv[:2]
     config = argv[2] if len(argv) == 3 else "sweeps/crossings.toml"
     try:
-        text = page(folder, config, os.getcwd())
+        text = page(folder, config, os.getcwd(), chosen)
     except TableError as error:
         print(f"crossings_table: {error}", file=sys.stderr)
         return 1

@@ -136,6 +136,43 @@ def test_void_run_is_shown(project):
     assert "At the fast, cold crossing (ff_hot temp=-40.0) the run was void: the measure top failed" in text
 
 
+def test_unmeasured_row_of_a_void_run_is_read(project):
+    root, logs = project
+    place = "ff_hot temp=-40.0"
+    write_run(logs, "beta", "ff_cold", [f"beta {place}: the post of bench beta exited with 1: two edges",
+                                         f"row level, not measured: 1 of 1 runs gave no value: at {place}, two edges"],
+              exit=1)
+    text = crossings_table.page(logs, "scratch.toml", root)
+    assert table_row(text, "run")[1:] == ["", "void", "", "", ""]
+    assert f"At the fast, cold crossing ({place}) the run was void: the post of bench beta exited with 1" in text
+
+
+def test_unmeasured_row_without_a_void_run_fails(project):
+    root, logs = project
+    place = "ff_hot temp=-40.0"
+    write_run(logs, "beta", "ff_cold", [f"beta {place}: swing_v=1.1",
+                                         f"row level, not measured: 1 of 1 runs gave no value: at {place}"],
+              exit=1)
+    with pytest.raises(crossings_table.TableError, match="not measured"):
+        crossings_table.page(logs, "scratch.toml", root)
+
+
+def test_chosen_benches_name_the_rest(project):
+    root, logs = project
+    for key in KEYS:
+        os.remove(os.path.join(logs, f"beta.{key}.log"))
+    text = crossings_table.page(logs, "scratch.toml", root, ["alpha"])
+    assert "The benches beta of the configuration were not run at the crossings." in text
+    with pytest.raises(crossings_table.TableError):
+        crossings_table.page(logs, "scratch.toml", root)
+
+
+def test_unknown_chosen_bench_fails(project):
+    root, logs = project
+    with pytest.raises(crossings_table.TableError, match="gamma"):
+        crossings_table.page(logs, "scratch.toml", root, ["alpha", "gamma"])
+
+
 def test_run_time_and_command(project):
     root, logs = project
     write_run(logs, "alpha", "ss_hot", alpha_lines(PLACES["ss_hot"], 46.5), seconds=183)
