@@ -2,11 +2,11 @@
 Leira, a 2:1 switched-capacitor step-down converter
 =========================================================
 
-Leira is a hard macro that makes a 0.70 V retention and idle rail at up to 1 mA from a 1.62 to 1.98 V input. A series-parallel power stage with a 100 pF MIM flying capacitor halves the input, and a two-stage comparator gates the 50 MHz clock of the stage under lower-bound hysteretic control. The stage pumps one clock cycle at a time while the rail is below its lower trip, VREF less half the hysteresis, and rests in its parallel phase otherwise. The hysteresis is set to 4, 8, 12 or 16 mV by a 2-bit code, through the tail current of a small cross-fed pair inside the comparator. A wake-up sequencer releases the bias, waits for it to settle, ungates the clock and raises READY once the rail has first reached its upper trip.
+Leira is a hard macro that makes a 0.70 V retention and idle rail at up to 1 mA from a 1.62 to 1.98 V input. A series-parallel power stage with a 100 pF MIM flying capacitor halves the input, and a two-stage comparator gates the 50 MHz clock of the stage under lower-bound hysteretic control. The stage pumps one clock cycle at a time while the rail is below its lower trip, VREF less half the hysteresis, and rests in its parallel phase otherwise. The hysteresis is set to 4, 8, 12 or 16 mV by a 2-bit code, through the tail current of a small cross-fed pair inside the comparator. A wake-up sequencer releases the bias, waits for it to settle, ungates the clock and raises READY once the rail has reached its upper trip. READY then serves as a power-good, and falls if the stage pumps for longer than any regulation burst.
 
 Every figure on this page names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted" means the comparator and hyst_mirror simulated from their drawn layouts (Magic, capacitance only), with every other block from its schematic with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low).
 
-Unless a figure names another run, it comes from `make datasheet-runs` on the cells of commit e78bf47, on 2026-12-25. That target runs comp_hyst, comp_overdrive, comp_noise and comp_loop at each corner with `signoff sim signoff/leira.toml BENCH --corner C --out build/datasheet/BENCH_C`, and then the other benches of the characteristics in one `signoff sim signoff/leira.toml comp_delay comp_icmr comp_current powerdown seq_restart converter -j 1 --out build/datasheet/characteristics`. `make datasheet-plots` draws the curves from those runs.
+Unless a figure names another run, it comes from `make datasheet-runs` at commit 9fbed97, which holds every cell of the final design, on 2026-12-25. That run held comp_hyst, comp_overdrive, comp_noise and comp_loop at each corner with `signoff sim signoff/leira.toml BENCH --corner C --out build/datasheet/BENCH_C`, and then the other benches of the characteristics in one `signoff sim signoff/leira.toml comp_delay comp_icmr comp_current powerdown seq_restart converter -j 1 --out build/datasheet/characteristics`. The target now runs logic_power as well, but the logic figures below come from separate runs of that bench. `make datasheet-plots` draws the curves from those runs.
 
 † marks a figure at ff_hot. Its 1.98 V lies 30 mV past the range of 0 to 1.95 V for which the kit's device models are stated.
 
@@ -28,7 +28,7 @@ Block diagram
          EN, CLK ──► AND ─►│ BIAS_EN, CLKEN, READY     │──► READY
                    (CLKG)  └───────────────────────────┘
 
-CLK enters through a kit AND gate with EN (CLKG), so nothing toggles in power-down. The sequencer's own clock passes a kit clock-gating cell enabled by NOT READY, and its outputs leave through kit buffers. In power-down the powerdown block opens the IBIAS path, pulls the mirror gates to VSS, clamps the comparator and holds all four switches off through HOLD.
+CLK enters through a kit AND gate with EN (CLKG), so nothing toggles in power-down. The sequencer's own clock passes a kit clock-gating cell enabled by PUMP or NOT READY (a sky130_fd_sc_hd__nand2b_1), so it runs through the wake-up and during each burst, and stops while the rail is up and PUMP is low. The sequencer's outputs leave through kit buffers. In power-down the powerdown block opens the IBIAS path, pulls the mirror gates to VSS, clamps the comparator and holds all four switches off through HOLD.
 
 Ports
 =====
@@ -76,7 +76,7 @@ Ports
    * - READY
      - output
      - VIN-level CMOS
-     - High once the rail has first passed its upper trip after EN
+     - Power-good. Rises once the rail has passed its upper trip after the wake-up count, falls when PUMP stays high for eight sequencer clock periods and rises again once PUMP is next seen low. Low in power-down
 
 Operating conditions
 ====================
@@ -149,11 +149,11 @@ Wake-up sequence
 While EN is low the sequencer holds BIAS_EN, CLKEN and READY low, the bias is cut and the power stage is held off. After EN rises:
 
 #. BIAS_EN rises two clock cycles later, which connects IBIAS and releases the comparator.
-#. The sequencer counts 32 cycles (640 ns) while the bias settles.
+#. The sequencer counts 32 cycles (640 ns) while the bias settles. The count starts again whenever BIAS_EN is low.
 #. CLKEN rises and the clock gate passes clock cycles whenever PUMP is high. The rail, which starts discharged, charges in about 0.17 us at 1 mA.
-#. READY rises when PUMP, through a two-stage synchroniser, is first seen low, that is once the rail has passed its upper trip. The clock of the sequencer then stops.
+#. READY rises when PUMP, through a two-stage synchroniser, is first seen low with CLKEN high, that is once the rail has passed its upper trip. The sequencer's clock then stops, and runs again only while PUMP is high.
 
-EN falling clears the sequencer at once and returns the macro to power-down. The counts were read from the seq_restart runs of `make datasheet-runs` (2, 32 and 3 cycles at every corner, schematic), and the same bench shows a clean restart after a short EN pulse and after EN falls during the count.
+EN falling clears the sequencer at once and returns the macro to power-down. The counts were read from the seq_restart runs of `make datasheet-runs` (2, 32 and 3 cycles at every corner, schematic). The same testbench shows a clean restart after a short EN pulse and after EN falls during the count, and READY stays high through a two-period PUMP pulse after the rail is up.
 
 .. list-table:: Wake-up, from the converter runs of `make datasheet-runs`, extracted
    :header-rows: 1
@@ -167,13 +167,11 @@ EN falling clears the sequencer at once and returns the macro to power-down. The
      - 0.925
      - 0.834 †
    * - READY after PUMP first falls (ns)
-     - 53
-     - 40
+     - 54
+     - 41
      - 56 †
 
-.. note::
-
-   **Power-up with EN tied high.** The behaviour of READY when the macro powers up with EN already high is being changed. Today READY is high once the rail has first passed its upper trip after EN, and the sequencer's power-on clear is listed as an open item.
+READY is a power-good. While it is high, the sequencer counts its clock edges for as long as PUMP stays high, and a low PUMP clears the count. READY falls on the eighth edge, after about 160 ns of unbroken pumping, and rises again once PUMP is next seen low with CLKEN high. The longest regulation burst in any converter run is 4 cycles (ss, 1.62 V, 105 C, in the crossings below), so a rail in regulation does not reach the count.
 
 Regulation
 ----------
@@ -204,6 +202,13 @@ With the rail above its lower trip PUMP is low, the clock gate passes no cycle a
      - VREF - 8 mV
      - VREF + 8 mV
 
+Power-up with EN tied high
+--------------------------
+
+The sequencer's registers clear only while EN is low, so with EN tied high they power up in any state. Each output is held low unless the stage before it agrees, and the sequencer recovers from every starting state. A start with every register in its final state (bias on, count full, CLKEN and READY high) and the rail at 0 V is caught by the power-good count. READY can then be high with the rail down for at most 9 sequencer clock periods (180 ns), that is the comparator's first decision within one period of power-up and the eight periods of pumping. A system that needs READY valid from the first instant must hold EN low until VIN is up.
+
+`signoff sim signoff/leira.toml seq_bench --corner tt` (the real-number model with the sequencer's RTL) powers the macro up 300 times with EN high, from 8 chosen and 292 seeded random states of the registers and of the latch of the sequencer's clock gate. It gave no failure, a longest wrong READY of 8.25 periods, and READY up at most 970 ns after power-up.
+
 .. include:: characteristics.rst
 
 Curves
@@ -214,14 +219,14 @@ Hysteresis against code
 
 .. image:: img/hysteresis.png
 
-From `signoff sim signoff/leira.toml comp_hyst --corner C --out build/datasheet/comp_hyst_C` at each corner, extracted. The band is the specification's 35% about the nominal code. The spread follows the thermal voltage, because the pair runs in weak inversion, where the hysteresis is 4 n UT atanh(ITH/ITAIL).
+From `signoff sim signoff/leira.toml comp_hyst --corner C --out build/datasheet/comp_hyst_C` at each corner, extracted. The band is the specification's 35% about the nominal code. hyst_mirror's diode of 11 units takes IBIAS, so each unit carries about 0.45 uA. Thirteen units give the 5.9 uA of IBP, from which the comparator's PMOS mirror sets the 35 uA tail and the 12 uA second stage, and 1 to 4 units give ITH. ITH/ITAIL is therefore a ratio of unit counts, and the code does not depend on IBIAS. The spread follows the thermal voltage, because the pair runs in weak inversion, where the hysteresis is 4 n UT atanh(ITH/ITAIL).
 
 Delay against overdrive
 -----------------------
 
 .. image:: img/overdrive.png
 
-From `signoff sim signoff/leira.toml comp_overdrive --corner C --out build/datasheet/comp_overdrive_C`, extracted. The testbench finds both trips of code 01 on a slow ramp, then steps the rail input with 1 ns edges through a 100 ohm source from 40 mV short of each trip to 2, 3, 5, 7, 10, 20, 30 and 50 mV beyond it. A clock_gate loads PUMP, and the delay runs from the input crossing its trip to PUMP crossing VIN/2. The slow corner answers a small overdrive at the lower trip slowly (22.1 ns at 2 mV, 7.5 ns at 10 mV), because its low clamp does not hold the first-stage output near its trip there (see Stability and start-up).
+From `signoff sim signoff/leira.toml comp_overdrive --corner C --out build/datasheet/comp_overdrive_C`, extracted. The testbench finds both trips of code 01 on a slow ramp, then steps the rail input with 1 ns edges through a 100 ohm source from 40 mV short of each trip to 2, 3, 5, 7, 10, 20, 30 and 50 mV beyond it. A clock_gate loads PUMP, and the delay runs from the input crossing its trip to PUMP crossing VIN/2. The slow corner answers a small overdrive at the lower trip slowly (20.8 ns at 2 mV, 6.9 ns at 10 mV), because its low clamp does not hold the first-stage output near its trip there (see Stability and start-up).
 
 .. list-table:: Delay at the lower trip (PUMP rises) and the upper trip (PUMP falls), ns
    :header-rows: 1
@@ -234,40 +239,40 @@ From `signoff sim signoff/leira.toml comp_overdrive --corner C --out build/datas
      - ff_hot, lower
      - ff_hot, upper
    * - 2
-     - 5.97
-     - 5.14
-     - 22.14
-     - 3.42
-     - 5.21 †
-     - 7.51 †
-   * - 5
-     - 4.75
-     - 4.46
-     - 11.30
+     - 5.71
+     - 4.86
+     - 20.79
      - 3.02
-     - 4.32 †
-     - 5.97 †
+     - 4.86 †
+     - 6.72 †
+   * - 5
+     - 4.49
+     - 4.24
+     - 10.47
+     - 2.70
+     - 4.00 †
+     - 5.34 †
    * - 10
-     - 3.83
-     - 3.98
-     - 7.47
-     - 2.74
-     - 3.62 †
-     - 5.01 †
+     - 3.63
+     - 3.77
+     - 6.90
+     - 2.51
+     - 3.35 †
+     - 4.47 †
    * - 50
-     - 2.26
-     - 3.36
-     - 3.00
-     - 2.66
-     - 2.35 †
-     - 3.70 †
+     - 2.14
+     - 3.10
+     - 2.78
+     - 2.43
+     - 2.20 †
+     - 3.28 †
 
 Offset over mismatch
 --------------------
 
 .. image:: img/offset_histogram.png
 
-The 200 seeded mismatch samples of `make mismatch` (`signoff sim signoff/leira.toml comp_offset --corner tt --samples 200 -j 2 --out build/mismatch/signoff`, extracted comparator and hyst_mirror, at commit c02746c), read from the run folders by `python3 doc/plots/offset_histogram.py`. The offset is the midpoint of the two trips of code 01 less VREF. Its sigma is 2.53 mV (one-sided 95% upper bound 2.76 mV) against the specification's 4 mV, with a mean of +0.20 mV and a range of -7.19 to +7.03 mV. The code-01 hysteresis over the same samples is 7.56 mV with a sigma of 0.25 mV. The record Offset over mismatch holds these figures.
+The 200 seeded mismatch samples of `make mismatch` (`signoff sim signoff/leira.toml comp_offset --corner tt --samples 200 -j 2 --out build/mismatch/signoff`, extracted comparator and hyst_mirror, at commit 5f09734, which raised the bias to its final value), read from the run folders by `python3 doc/plots/offset_histogram.py`. The offset is the midpoint of the two trips of code 01 less VREF. Its sigma is 2.49 mV (one-sided 95% upper bound 2.72 mV) against the specification's 4 mV, with a mean of +0.21 mV and a range of -7.03 to +6.98 mV. The code-01 hysteresis over the same samples is 7.82 mV with a sigma of 0.24 mV. The record Offset over mismatch holds these figures.
 
 Wake-up
 -------
@@ -285,6 +290,33 @@ Efficiency and ripple from the model
 
 Efficiency against load and ripple against code are drawn from the real-number model of the converter, not from transistors. The runs behind these curves and their figures are given with the model.
 
+Logic supply current
+====================
+
+The converter testbench runs the sequencer through d_cosim, where it draws no current, while the kit cells of leira_logic around it are transistors. The testbench logic_power runs leira_logic with the sequencer as the flow's gate netlist of kit cells (sky130_fd_sc_hd), wakes it with PUMP high through the count, lets READY rise and then holds PUMP high for one clock period in four, the burst rate at tt and 1 mA. PUMP changes 3 ns clear of the clock edges.
+
+.. list-table:: Current from VIN, from `signoff sim signoff/leira.toml logic_power --corner C` on the testbench of commit e0f7dc3, schematic (kit cells)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Idle, PUMP low and READY high (uA)
+     - 2.16
+     - 2.05
+     - 2.69 †
+   * - With bursts (uA)
+     - 8.53
+     - 7.30
+     - 10.85 †
+   * - Clocking during bursts, the difference (uA)
+     - 6.37
+     - 5.25
+     - 8.16 †
+
+The converter's efficiency rows leave out the clocking during bursts, which costs about 0.7 points at tt and 1 mA. The converter run gives 65.4% there, which already misses the specification's stretch row of 66%, and the clocking would lower it to about 64.7%.
+
 Comparator noise
 ================
 
@@ -300,27 +332,27 @@ The trip jitter is that noise divided by the rail's slope at the trip, 0.5 mV/ns
      - ss_cold
      - ff_hot
    * - Input-referred noise over the band (uV rms)
-     - 298
-     - 81
-     - 342 †
+     - 277
+     - 80
+     - 335 †
    * - Trip jitter at 0.5 mV/ns (ps rms)
-     - 596
-     - 162
-     - 683 †
+     - 553
+     - 160
+     - 670 †
    * - Top of the band (MHz)
-     - 96
-     - 21
-     - 83 †
+     - 107
+     - 23
+     - 93 †
    * - Peak gain, rail input to n1 (at MHz)
-     - 8.9 (71)
-     - 42 (0.001)
+     - 8.9 (79)
+     - 47 (0.001)
      - 8.3 (63) †
    * - Input-referred density at a tenth of the band's top (nV/√Hz)
-     - 43
-     - 21
-     - 53 †
+     - 37
+     - 19
+     - 49 †
 
-At tt and ff_hot the clamp loop holds n1 at low frequency, so the gain peaks near the loop's crossover and the band reaches about 90 MHz. At ss_cold the low clamp is off in the PUMP-low state, the gain is highest at low frequency and the band ends at 21 MHz, which gives the lower figure. A jitter of 0.6 to 0.7 ns is small against the 4 to 7 ns delay and against the 20 ns clock period that the clock gate may add at the lower trip.
+At tt and ff_hot the clamp loop holds n1 at low frequency, so the gain peaks near the loop's crossover and the band reaches 90 to 110 MHz. At ss_cold the low clamp is off in the PUMP-low state, the gain is highest at low frequency and the band ends at 23 MHz, which gives the lower figure. A jitter of 0.55 to 0.67 ns is small against the 4 to 7 ns delay and against the 20 ns clock period that the clock gate may add at the lower trip.
 
 Stability and start-up
 ======================
@@ -343,21 +375,21 @@ The command bench comp_loop (`signoff sim signoff/leira.toml comp_loop --corner 
      - ss_cold
      - ff_hot
    * - Clamps, PUMP low: gain at 1 kHz, unity-gain frequency, phase margin
-     - 12.9 dB, 161 MHz, 74°
-     - -35.4 dB, under unity at every frequency
-     - 35.9 dB, 239 MHz, 45° †
+     - 7.3 dB, 133 MHz, 95°
+     - -37.9 dB, under unity at every frequency
+     - 35.1 dB, 264 MHz, 46° †
    * - Clamps, PUMP high
-     - 21.1 dB, 174 MHz, 68°
-     - 30.1 dB, 306 MHz, 37°
-     - -5.1 dB, under unity at every frequency †
+     - 16.2 dB, 123 MHz, 86°
+     - 29.2 dB, 323 MHz, 39°
+     - -8.5 dB, under unity at every frequency †
    * - Mirror diode
-     - 46.9 dB, 15.2 MHz, 83°
-     - 46.3 dB, 16.3 MHz, 83°
-     - 46.5 dB, 13.9 MHz, 84° †
+     - 46.7 dB, 14.0 MHz, 84°
+     - 45.9 dB, 15.0 MHz, 84°
+     - 46.4 dB, 12.9 MHz, 85° †
 
-Every loop is stable at every corner. The least margin is 37° in the PUMP-high state at ss_cold, where the high clamp holds n2 near 0.4 V with the most gain, so a small disturbance of n1 there settles with some overshoot. No row of the specification holds these margins. In one state at each of the slow and the fast corner a clamp is not conducting and its loop gain stays under unity, so that state has no loop to lose its stability.
+Every loop is stable at every corner. The least margin is 39° in the PUMP-high state at ss_cold, where the high clamp holds n2 near 0.4 V with the most gain, so a small disturbance of n1 there settles with some overshoot. No row of the specification holds these margins. In one state at each of the slow and the fast corner a clamp is not conducting and its loop gain stays under unity, so that state has no loop to lose its stability.
 
-Start-up needs no analysis of its own, because no block can rest in a zero-current state while its input is present: the bias starts with IBIAS when BIAS_EN rises, and the comparator, clock gate and non-overlap generator take their state from their inputs. The wake-up figures above show the whole sequence at every corner.
+Start-up needs no analysis of its own, because no block can rest in a zero-current state while its input is present: the bias starts with IBIAS when BIAS_EN rises, and the comparator, clock gate and non-overlap generator take their state from their inputs. The wake-up figures above show the whole sequence at every corner, and the sequencer's start with EN tied high is given under Power-up with EN tied high.
 
 Conditions for the floorplan
 ============================
@@ -393,7 +425,9 @@ CB is pulled below VSS in the parallel phases of wake-up and of regulation, unti
 Corner crossings and mismatch
 =============================
 
-Beyond the three corners, every bench runs once at the crossings of process, supply, temperature and passives that the specification's ranges allow, by `make crossings` (for example `signoff sim signoff/leira.toml BENCH --corner ss_cold --at temp=105 --samples 0 -j 2 --out build/crossings/runs/BENCH.ss_hot` for slow and hot), extracted. The record Corner crossings gives every figure. Every binding row is met at every crossing. The extremes are:
+Beyond the three corners, every bench runs once at the crossings of process, supply, temperature and passives that the specification's ranges allow, by `make crossings` at commit 1bedf4d, which holds the final comparator, hyst_mirror and sequencer (for example `signoff sim signoff/leira.toml BENCH --corner ss_cold --at temp=105 --samples 0 -j 2 --out build/crossings/runs/BENCH.ss_hot` for slow and hot), extracted. Every binding row that gave a figure is met at every crossing.
+
+The comparator delay testbench gave no figure at slow transistors with fast passives (ss, 1.62 V, -40 C, passives low). On its slow ramp at code 01, PUMP rose at the lower trip, fell 9 ns later and rose again 143 ns later, with the input 0.04 mV further down. The measurement expects one edge each way, so the rows delay and loop_delay are not judged at that crossing. The table of the record Corner crossings stops at that run, and the record still holds the run on the cells before the raised bias. The extremes of the other runs are:
 
 .. list-table::
    :header-rows: 1
@@ -403,28 +437,36 @@ Beyond the three corners, every bench runs once at the crossings of process, sup
      - Value
      - Limit
    * - Comparator delay, 10 mV beyond each trip
-     - ss, 1.62 V, -40 C, passives low
-     - 7.47 ns
+     - ss, 1.62 V, 105 C, passives high
+     - 6.61 ns
      - at most 10 ns
    * - PUMP fall after a 12 mV upper-trip step
      - ss, 1.62 V, 105 C, passives high
-     - 5.31 ns
-     - 5 ns loop budget, open row loop_delay_slow_hot
+     - 4.82 ns
+     - at most 5 ns, row loop_delay_slow_hot
    * - Highest input common mode keeping the tail within 10%
      - ss, 1.62 V, -40 C, passives low
-     - 0.795 V
+     - 0.779 V
      - at least 0.75 V
+   * - Ripple at 1 mA, code 01
+     - ff, 1.98 V, 105 C, passives high
+     - 60.0 mV †
+     - at most 80 mV
    * - Ripple at 1.8 V and 1 mA, code 01
      - ss, 1.8 V, 105 C, passives high
-     - 55.8 mV, two pulses a burst
+     - 53.3 mV, two pulses a burst
      - at most 80 mV (stretch 50 mV)
+   * - Longest burst at 1 mA, code 01
+     - ss, 1.62 V, 105 C, passives high
+     - 4 cycles
+     - no row, READY falls after 8 periods
    * - Input current in power-down
-     - ff, 1.98 V, 105 C, passives high
-     - 0.236 uA †
+     - ss, 1.62 V, 105 C, passives high
+     - 4.58 uA
      - at most 5 uA
    * - Hysteresis, code 00
      - ss, 1.62 V, -40 C, passives low
-     - 2.91 mV
+     - 3.01 mV
      - 2.6 to 5.4 mV
 
 The offset over mismatch is given above and in the record Offset over mismatch, from `make mismatch`.
