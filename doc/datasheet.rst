@@ -28,7 +28,7 @@ Block diagram
          EN, CLK ──► AND ─►│ BIAS_EN, CLKEN, READY     │──► READY
                    (CLKG)  └───────────────────────────┘
 
-CLK enters through a kit AND gate with EN (CLKG), so nothing toggles in power-down. The sequencer's own clock passes a kit clock-gating cell enabled by PUMP or NOT READY (a sky130_fd_sc_hd__nand2b_1), so it runs through the wake-up and during each burst, and stops while the rail is up and PUMP is low. The sequencer's outputs leave through kit buffers. In power-down the powerdown block opens the IBIAS path, pulls the mirror gates to VSS, clamps the comparator and holds all four switches off through HOLD.
+CLK enters through a kit AND gate with EN (CLKG), so nothing toggles in power-down. The sequencer's own clock passes a kit clock-gating cell enabled by PUMP or NOT READY (a sky130_fd_sc_hd__nand2b_1), so it runs through the wake-up and during each burst, and stops while the rail is up and PUMP is low. The sequencer's outputs leave through kit buffers. In power-down the powerdown block opens the IBIAS path, pulls the mirror gates to VSS, clamps the comparator and holds all four switches off through HOLD. The input current in power-down counts the leakage of the logic, because the powerdown testbench runs the sequencer as the flow's gate netlist of kit cells (sky130_fd_sc_hd) beside the kit cells of leira_logic, with the bench clock running. It is 0.262 uA at ff_hot, the corner of its row, and its largest value over the crossings is 4.58 uA at ss, 1.62 V and 105 C (see Corner crossings and mismatch).
 
 Ports
 =====
@@ -76,7 +76,7 @@ Ports
    * - READY
      - output
      - VIN-level CMOS
-     - Power-good. Rises once the rail has passed its upper trip after the wake-up count, falls when PUMP stays high for eight sequencer clock periods and rises again once PUMP is next seen low. Low in power-down
+     - Power-good, low in power-down. Rises once the rail has passed its upper trip after the wake-up count, falls when PUMP stays high for eight sequencer clock periods, and rises again once PUMP is next seen low
 
 Operating conditions
 ====================
@@ -207,7 +207,7 @@ Power-up with EN tied high
 
 The sequencer's registers clear only while EN is low, so with EN tied high they power up in any state. Each output is held low unless the stage before it agrees, and the sequencer recovers from every starting state. A start with every register in its final state (bias on, count full, CLKEN and READY high) and the rail at 0 V is caught by the power-good count. READY can then be high with the rail down for at most 9 sequencer clock periods (180 ns), that is the comparator's first decision within one period of power-up and the eight periods of pumping. A system that needs READY valid from the first instant must hold EN low until VIN is up.
 
-`signoff sim signoff/leira.toml seq_bench --corner tt` (the real-number model with the sequencer's RTL) powers the macro up 300 times with EN high, from 8 chosen and 292 seeded random states of the registers and of the latch of the sequencer's clock gate. It gave no failure, a longest wrong READY of 8.25 periods, and READY up at most 970 ns after power-up.
+The testbench seq_bench runs the real-number model with the sequencer's RTL and powers the macro up 300 times with EN high, from 8 chosen and 292 seeded random states of the registers and of the latch of the sequencer's clock gate. In the sign-off run at commit 8f75828 (`signoff run signoff/leira.toml`, model) it gave no failure, a longest wrong READY of 8.25 periods, and READY up at most 970 ns after power-up.
 
 .. include:: characteristics.rst
 
@@ -219,7 +219,7 @@ Hysteresis against code
 
 .. image:: img/hysteresis.png
 
-From `signoff sim signoff/leira.toml comp_hyst --corner C --out build/datasheet/comp_hyst_C` at each corner, extracted. The band is the specification's 35% about the nominal code. hyst_mirror's diode of 11 units takes IBIAS, so each unit carries about 0.45 uA. Thirteen units give the 5.9 uA of IBP, from which the comparator's PMOS mirror sets the 35 uA tail and the 12 uA second stage, and 1 to 4 units give ITH. ITH/ITAIL is therefore a ratio of unit counts, and the code does not depend on IBIAS. The spread follows the thermal voltage, because the pair runs in weak inversion, where the hysteresis is 4 n UT atanh(ITH/ITAIL).
+From `signoff sim signoff/leira.toml comp_hyst --corner C --out build/datasheet/comp_hyst_C` at each corner, extracted. The band is the specification's 35% about the nominal code. hyst_mirror's diode of 11 units takes IBIAS, so each unit carries about 0.45 uA. Thirteen units give the 5.9 uA of IBP, from which the comparator's PMOS mirror sets the 35 uA tail and the 12 uA second stage, and 1 to 4 units give ITH. ITH/ITAIL is therefore set by unit counts alone. The spread follows the thermal voltage, because the pair runs in weak inversion, where the hysteresis is 4 n UT atanh(ITH/ITAIL).
 
 Delay against overdrive
 -----------------------
@@ -288,7 +288,7 @@ Efficiency and ripple from the model
 
 .. image:: img/model_ripple.png
 
-Efficiency against load and ripple against code are drawn from the real-number model of the converter, not from transistors. The runs behind these curves and their figures are given with the model.
+Efficiency against load and ripple against code are drawn from the real-number model of the converter, not from transistors. The record Model records names the runs behind these curves and gives their figures, with the model's agreement with the transistors at each corner.
 
 Logic supply current
 ====================
@@ -427,7 +427,7 @@ Corner crossings and mismatch
 
 Beyond the three corners, every bench runs once at the crossings of process, supply, temperature and passives that the specification's ranges allow, by `make crossings` at commit 1bedf4d, which holds the final comparator, hyst_mirror and sequencer (for example `signoff sim signoff/leira.toml BENCH --corner ss_cold --at temp=105 --samples 0 -j 2 --out build/crossings/runs/BENCH.ss_hot` for slow and hot), extracted. Every binding row that gave a figure is met at every crossing.
 
-The comparator delay testbench gave no figure at slow transistors with fast passives (ss, 1.62 V, -40 C, passives low). On its slow ramp at code 01, PUMP rose at the lower trip, fell 9 ns later and rose again 143 ns later, with the input 0.04 mV further down. The measurement expects one edge each way, so the rows delay and loop_delay are not judged at that crossing. The table of the record Corner crossings stops at that run, and the record still holds the run on the cells before the raised bias. The extremes of the other runs are:
+The comparator delay testbench gave no figure at slow transistors with fast passives (ss, 1.62 V, -40 C, passives low). On its slow ramp at code 01, PUMP rose at the lower trip, fell 9 ns later and rose again 143 ns later, with the input 0.04 mV further down. The measurement expects one edge each way, so the rows delay and loop_delay are not judged at that crossing. The script that writes the record Corner crossings stops at that run, so the record still holds the run on the cells before the raised bias. The extremes of the other runs are:
 
 .. list-table::
    :header-rows: 1
