@@ -17,3 +17,7 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.5
+
+# the kit's slow model of the delay cells' long-channel hvt pfet fails its own parameter check and
+# leaks microamps at 105 C, so hold is repaired with plain buffers
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd* sky130_fd_sc_hd__clkdlybuf4s* sky130_fd_sc_hd__dlymetal6s*
