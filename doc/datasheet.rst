@@ -6,7 +6,7 @@ Leira is a hard macro that makes a 0.70 V retention and idle rail at up to 1 mA 
 
 Every figure on this page names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted" means the comparator and hyst_mirror simulated from their drawn layouts (Magic, capacitance only), with every other block from its schematic with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low).
 
-Unless a figure names another run, it comes from `make datasheet-runs` at commit 9fbed97, which holds every cell of the final design, on 2026-12-25. That run held comp_hyst, comp_overdrive, comp_noise and comp_loop at each corner with `signoff sim signoff/leira.toml BENCH --corner C --out build/datasheet/BENCH_C`, and then the other benches of the characteristics in one `signoff sim signoff/leira.toml comp_delay comp_icmr comp_current powerdown seq_restart converter -j 1 --out build/datasheet/characteristics`. The target now runs logic_power as well, but the logic figures below come from separate runs of that bench. `make datasheet-plots` draws the curves from those runs.
+The electrical characteristics table comes from the CI run of commit e3c6ebf (`bash .ci/run` on a clean clone), the final design. Unless another figure names its run, it comes from `make datasheet-runs` at commit 9fbed97, on 2026-12-25, whose cells are those of e3c6ebf. Only the flow's gate netlist of the sequencer differs, so the power-down figures come from the CI run and the crossings. That run held comp_hyst, comp_overdrive, comp_noise and comp_loop at each corner with `signoff sim signoff/leira.toml BENCH --corner C --out build/datasheet/BENCH_C`, and then the other benches of the characteristics in one `signoff sim signoff/leira.toml comp_delay comp_icmr comp_current powerdown seq_restart converter -j 1 --out build/datasheet/characteristics`. The target now runs logic_power as well, but the logic figures below come from separate runs of that bench. `make datasheet-plots` draws the curves from those runs.
 
 † marks a figure at ff_hot. Its 1.98 V lies 30 mV past the range of 0 to 1.95 V for which the kit's device models are stated.
 
@@ -28,7 +28,7 @@ Block diagram
          EN, CLK ──► AND ─►│ BIAS_EN, CLKEN, READY     │──► READY
                    (CLKG)  └───────────────────────────┘
 
-CLK enters through a kit AND gate with EN (CLKG), so nothing toggles in power-down. The sequencer's own clock passes a kit clock-gating cell enabled by PUMP or NOT READY (a sky130_fd_sc_hd__nand2b_1), so it runs through the wake-up and during each burst, and stops while the rail is up and PUMP is low. The sequencer's outputs leave through kit buffers. In power-down the powerdown block opens the IBIAS path, pulls the mirror gates to VSS, clamps the comparator and holds all four switches off through HOLD. The input current in power-down counts the leakage of the logic, because the powerdown testbench runs the sequencer as the flow's gate netlist of kit cells (sky130_fd_sc_hd) beside the kit cells of leira_logic, with the bench clock running. It is 0.262 uA at ff_hot, the corner of its row, and its largest value over the crossings is 4.58 uA at ss, 1.62 V and 105 C (see Corner crossings and mismatch).
+CLK enters through a kit AND gate with EN (CLKG), so nothing toggles in power-down. The sequencer's own clock passes a kit clock-gating cell enabled by PUMP or NOT READY (a sky130_fd_sc_hd__nand2b_1), so it runs through the wake-up and during each burst, and stops while the rail is up and PUMP is low. The sequencer's outputs leave through kit buffers. In power-down the powerdown block opens the IBIAS path, pulls the mirror gates to VSS, clamps the comparator and holds all four switches off through HOLD. The input current in power-down counts the leakage of the logic, because the powerdown testbench runs the sequencer as the flow's gate netlist of kit cells (sky130_fd_sc_hd) beside the kit cells of leira_logic, with the bench clock running. It is 0.264 uA at ff_hot, the corner of its row (CI run of commit e3c6ebf), and at most 0.26 uA over the crossings (see Corner crossings and mismatch).
 
 Ports
 =====
@@ -295,7 +295,7 @@ Logic supply current
 
 The converter testbench runs the sequencer through d_cosim, where it draws no current, while the kit cells of leira_logic around it are transistors. The testbench logic_power runs leira_logic with the sequencer as the flow's gate netlist of kit cells (sky130_fd_sc_hd), wakes it with PUMP high through the count, lets READY rise and then holds PUMP high for one clock period in four, the burst rate at tt and 1 mA. PUMP changes 3 ns clear of the clock edges.
 
-.. list-table:: Current from VIN, from `signoff sim signoff/leira.toml logic_power --corner C` on the testbench of commit e0f7dc3, schematic (kit cells)
+.. list-table:: Current from VIN, from `signoff sim signoff/leira.toml logic_power --corner C` with the flow's gate netlist of commit e3c6ebf, schematic (kit cells)
    :header-rows: 1
 
    * - Figure
@@ -304,18 +304,18 @@ The converter testbench runs the sequencer through d_cosim, where it draws no cu
      - ff_hot
    * - Idle, PUMP low and READY high (uA)
      - 2.16
-     - 2.05
+     - 1.89
      - 2.69 †
    * - With bursts (uA)
-     - 8.53
-     - 7.30
-     - 10.85 †
+     - 8.32
+     - 6.95
+     - 10.62 †
    * - Clocking during bursts, the difference (uA)
-     - 6.37
-     - 5.25
-     - 8.16 †
+     - 6.15
+     - 5.06
+     - 7.93 †
 
-The converter's efficiency rows leave out the clocking during bursts, which costs about 0.7 points at tt and 1 mA. The converter run gives 65.4% there, which already misses the specification's stretch row of 66%, and the clocking would lower it to about 64.7%.
+The converter's efficiency rows leave out the clocking during bursts, which costs about 0.7 points at tt and 1 mA. The converter run gives 65.4% there, which already misses the specification's stretch row of 66%, and the clocking would lower it to about 64.7%. The gate netlist has no delay cells, because the kit's slow model of their long-channel pfet_01v8_hvt fails its own parameter check and leaked 4.6 uA in power-down at ss and 105 C, so the flow repairs hold with plain buffers.
 
 Comparator noise
 ================
@@ -425,9 +425,9 @@ CB is pulled below VSS in the parallel phases of wake-up and of regulation, unti
 Corner crossings and mismatch
 =============================
 
-Beyond the three corners, every bench runs once at the crossings of process, supply, temperature and passives that the specification's ranges allow, by `make crossings` at commit 1bedf4d, which holds the final comparator, hyst_mirror and sequencer (for example `signoff sim signoff/leira.toml BENCH --corner ss_cold --at temp=105 --samples 0 -j 2 --out build/crossings/runs/BENCH.ss_hot` for slow and hot), extracted. Every binding row that gave a figure is met at every crossing.
+Beyond the three corners, the benches of the converter and the comparator run once at the crossings of process, supply, temperature and passives that the specification's ranges allow, by `make crossings` (for example `signoff sim signoff/leira.toml BENCH --corner ss_cold --at temp=105 --samples 0 -j 2 --out build/crossings/runs/BENCH.ss_hot` for slow and hot), extracted. The record Corner crossings holds every figure. Its runs were made at commit 1bedf4d, which holds the final comparator, hyst_mirror and sequencer, except powerdown, which ran again at commit e3c6ebf with the flow's final gate netlist. Every binding row that gave a figure is met at every crossing.
 
-The comparator delay testbench gave no figure at slow transistors with fast passives (ss, 1.62 V, -40 C, passives low). On its slow ramp at code 01, PUMP rose at the lower trip, fell 9 ns later and rose again 143 ns later, with the input 0.04 mV further down. The measurement expects one edge each way, so the rows delay and loop_delay are not judged at that crossing. The script that writes the record Corner crossings stops at that run, so the record still holds the run on the cells before the raised bias. The extremes of the other runs are:
+The comparator delay testbench gave no figure at slow transistors with fast passives (ss, 1.62 V, -40 C, passives low). On its slow ramp at code 01, PUMP rose at the lower trip, fell 9 ns later and rose again 143 ns later, with the input 0.04 mV further down. The measurement expects one edge each way, so the rows delay and loop_delay are not judged at that crossing. The same deck, rerun outside CI with a 2 ns maximum step in place of its 20 ns, gives one clean edge, so the double edge comes from the time step and not from the circuit. The extremes of the other runs are:
 
 .. list-table::
    :header-rows: 1
@@ -461,8 +461,8 @@ The comparator delay testbench gave no figure at slow transistors with fast pass
      - 4 cycles
      - no row, READY falls after 8 periods
    * - Input current in power-down
-     - ss, 1.62 V, 105 C, passives high
-     - 4.58 uA
+     - ff, 1.98 V, 105 C, passives high
+     - 0.264 uA †
      - at most 5 uA
    * - Hysteresis, code 00
      - ss, 1.62 V, -40 C, passives low

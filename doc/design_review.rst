@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (D1 and D2). A review of the first landing found three more (L1 to L3). Each finding below gives the failing case, its severity, the fix (or the reason for none) and the run that covers it, with what that run showed. Figures are from one run of `bash .ci/run` (`make test`, which runs `signoff run` on signoff/leira.toml and signoff/comparator.toml) on a clean clone of commit 9ba5ba1, unless the last column says otherwise. In that run the comparator and hyst_mirror are simulated from their extracted layouts and every other block from its schematic.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (D1 and D2). A review of the first landing found three more (L1 to L3), and the corner crossings, the datasheet's analyses and the logic's gate netlist found five (C1 to C5). Each finding below gives the failing case, its severity, the fix (or the reason for none) and the run that covers it, with what that run showed. Figures are from one run of `bash .ci/run` (`make test`, which runs `signoff run` on signoff/leira.toml and signoff/comparator.toml) on a clean clone of commit e3c6ebf, unless the last column says otherwise. In that run the comparator and hyst_mirror are simulated from their extracted layouts and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -16,27 +16,27 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - An input pair of 8 um² a device gives an offset sigma of 5.4 mV before the load, against 4 mV.
      - blocks offset_sigma
      - Each pfet_01v8_lvt input device has 60 um² of gate (W = 60 um, L = 1 um) and the NMOS load 6 um² a side. The pair was 40 um² until the tail's headroom was mended (L1), which gave 3.48 mV over 30 samples.
-     - comp_offset, 30 seeded samples at tt: sigma 2.21 mV (limit 4 mV). `make mismatch`, 200 samples outside CI: sigma 2.53 mV, 95% upper bound 2.76 mV (doc/mismatch.rst).
+     - comp_offset, 30 seeded samples at tt: sigma 2.18 mV (limit 4 mV). `make mismatch`, 200 samples outside CI at commit 5f09734: sigma 2.49 mV, 95% upper bound 2.72 mV (doc/mismatch.rst).
    * - R2
      - With a fixed bench bias the first stage alone takes about 10 ns at ss_cold and at ff_hot.
      - blocks delay
-     - The first-stage output is clamped near the second stage's threshold, so it swings a few hundred mV and not rail to rail, and the tail was raised to 30 uA with a 10 uA second stage (49.7 uA in all at code 11 at tt, against 60 uA).
-     - comp_delay at every corner, extracted comparator: delay 3.99 ns at tt, 7.47 ns at ss_cold, 5.03 ns at ff_hot (limit 10 ns). The drawn core alone (signoff/comparator.toml, row delay_drawn) gives 4.00, 7.48 and 5.04 ns. At the slow-and-hot crossing the delay is given in doc/crossings.rst.
+     - The first-stage output is clamped near the second stage's threshold, so it swings a few hundred mV and not rail to rail, and the tail was raised to 35 uA with a 12 uA second stage (57.7 uA in all at code 11 at tt, against 60 uA, after C1).
+     - comp_delay at every corner, extracted comparator: delay 3.79 ns at tt, 6.90 ns at ss_cold, 4.49 ns at ff_hot (limit 10 ns). The drawn core alone (signoff/comparator.toml, row delay_drawn) gives 3.79, 6.90 and 4.49 ns. At the slow-and-hot crossing the delay is given in doc/crossings.rst.
    * - R3
      - An upper-trip crossing late in the parallel phase lets a second pump cycle through, and the ripple grows to 77 to 87 mV at ff_hot.
      - risks ripple
      - PUMP must fall within 5 ns of a crossing with 12 mV of overdrive at ff_hot (row loop_delay). The converter bench prints the most clock pulses in a burst.
-     - ripple row and pulses_max of the converter bench: 37.0 mV and one pulse a burst at tt, 50.1 mV and one pulse at ff_hot. The 12 mV step gives 4.80 ns at ff_hot with the extracted comparator (row loop_delay, limit 5 ns), against 3.27 ns on its schematic, so the margin is thin. The loop's own slow rise gives ramp_upper_ns of 4.92 ns at tt and 6.28 ns at ff_hot, and at ff_hot with VIN at 1.8 V two pulses appear in a burst (49.8 mV). At 1.62 V one cycle does not reach the upper trip and bursts have up to 3 pulses, with 37.1 mV of ripple.
+     - ripple row and pulses_max of the converter bench: 36.9 mV and one pulse a burst at tt, 50.1 mV and one pulse at ff_hot. The 12 mV step gives 4.28 ns at ff_hot with the extracted comparator (row loop_delay, limit 5 ns), and 4.82 ns at the slow-and-hot crossing (row loop_delay_slow_hot). The loop's own slow rise gives ramp_upper_ns of 4.51 ns at tt and 5.78 ns at ff_hot. At ff_hot with VIN at 1.8 V the ripple is 48.9 mV. At 1.62 V one cycle does not reach the upper trip and bursts have up to 3 pulses, with 37.1 mV of ripple.
    * - R4
      - A bench bias mirror whose reference leg runs from VIN is counted in the power-down current.
      - blocks powerdown_current
      - The reference leg has its own bench supply. Only the output leg is counted with the VIN pin, and the bench prints the IBIAS pin current beside the total.
-     - powerdown bench at ff_hot: 0.236 uA in all (limit 5 uA), up from 0.106 uA before the driver change of L2.
+     - powerdown bench at ff_hot: 0.264 uA in all (limit 5 uA), with the sequencer's gate netlist as kit cells. It was 0.236 uA with the sequencer in d_cosim and 0.106 uA before the driver change of L2.
    * - R5
      - The bench clock toggles the sequencer in power-down, and d_cosim hides that power.
      - blocks powerdown_current, hides logic power
-     - CLK enters through a kit AND gate with EN, and the sequencer clock passes a kit clock-gating cell enabled by NOT READY. Both are kit transistors in the top netlist. The logic's own leakage waits for the gate netlist and is listed in signoff/pending.
-     - powerdown bench at ff_hot, total above (d_cosim excluded)
+     - CLK enters through a kit AND gate with EN, and the sequencer clock passes a kit clock-gating cell enabled by NOT READY. Both are kit transistors in the top netlist. The powerdown bench runs the sequencer as the flow's gate netlist of kit cells (flow/run.sh, flow/gates_spice.py), so its leakage is counted. The clock gate now also opens while PUMP is high (L3), and the benches/logic_power.sp deck gives that clocking's cost, which the converter's d_cosim sequencer leaves out.
+     - powerdown bench at ff_hot, total above, with the logic. `signoff sim signoff/leira.toml logic_power` outside CI: 6.2, 5.1 and 7.9 uA from VIN for the sequencer's clocking during bursts at one period in four (tt, ss_cold, ff_hot), about 0.7 points of efficiency at tt that the efficiency row does not hold.
    * - R6
      - The locked configuration is of kind models and runs no DRC, LVS or extraction.
      - makes drawn-block checks impossible
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Fault reruns of converter rows would push CI past its time.
      - risks the CI time
      - Circuit faults aim at comparator benches, except the one that moves the model. One converter run is timed.
-     - The whole of CI took 613 s on 8 cores, with the two faults. One converter run took 260 s at tt and 326 s at ss_cold against a target of 4 minutes, with the six converter runs sharing the cores.
+     - The whole of CI took 1150 s on 8 cores, with the three faults in signoff/leira.toml and the one in signoff/comparator.toml, against 30 minutes. One converter run took 373 s at tt and 415 s at ss_cold against a target of 4 minutes, with the six converter runs, the three inside the model bench and the three of the model fault sharing the cores, so that target is missed.
    * - R8
      - During wake-up the first parallel phases pull CB below VSS until the junctions of S3 and S4 clamp it.
      - minor, silicon hazard
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - comp_icmr took the INP level where the whole supply current fell 10%. About 20 of the 49 uA do not depend on the common mode and INP sits 25 mV above it, so 0.813 V at ss_cold hid a tail that had lost 16.7%. The tail lost 10% at 0.755 V and 5.8% already at 0.70 V.
      - blocks input_headroom
      - comp_icmr reads the pair's own tail current from a replica tail unit in the bench, against the mean of the inputs. The tail units became w = 2 um, L = 1 um single fingers and the pair W = 60 um, L = 1 um (note on tail headroom).
-     - comp_icmr: vcm_max_v 0.795 V at ss_cold (limit 0.75 V), with the tail 2.9% below its value at 0.35 V at the loop's 0.70 V (1.1% at tt, 0.7% at ff_hot).
+     - comp_icmr: vcm_max_v 0.779 V at ss_cold (limit 0.75 V), down from 0.795 V before the bias of C1 was raised.
    * - L2
      - In each parallel phase CB is pulled below VSS while S4's gate sits at VIN, so S4 saw 2.30 V gate to source at ff_hot and 1.99 V at tt in regulation, against the kit's stated 1.95 V. S1's turn-off charge lifted CT 0.12 V above VIN, across S2's gate.
      - silicon hazard, oxide stress
@@ -80,16 +80,30 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - L3
      - The sequencer clears only while EN is low. With EN high at power-up a READY that starts high with BIAS_EN low stops the sequencer's own clock, and the macro rests with READY high and the rail at 0 V.
      - blocks wake-up when EN is tied high
-     - Logic that recovers from every starting state with EN held high. Not mended yet, and listed in signoff/pending.
-     - not run (the sequencer's own bench is not built yet)
+     - Each output of the sequencer is held low unless the stage before agrees, the count restarts while the bias is off, and READY is also a power-good that falls after eight sequencer clock periods of unbroken PUMP. The sequencer's clock gate opens while PUMP is high or READY is low. A start with every register in its finished state can't be told from regulation by the registers, so READY from such a start is wrong for at most 9 clock periods (note on the power-on clear).
+     - seq_bench (the sequencer's RTL in the real-number model, 300 power-ups with EN high from set and seeded random register states, and the EN sequences): failures = 0, worst wrong READY 8.25 periods against the bound of 9. seq_reset: unknowns = 0 over 603 starting states. The planted fault (count one short) gives 4 failures.
    * - C1
      - At the slow-and-hot crossing (ss, 1.62 V, 105 C) the extracted comparator takes 5.31 ns to answer a 12 mV upper-trip step, past the 5 ns loop budget that row loop_delay holds at ff_hot.
-     - risks ripple, open
-     - Kept as row loop_delay_slow_hot of the project's own, listed in signoff/pending with its figure. Not mended: a faster second stage or shorter n1, nd and n2 wiring needs the comparator drawn again.
-     - comp_delay in CI at ss_cold with the temperature at 105 C: 5.31 ns. The converter at that crossing (`make crossings`, doc/crossings.rst) keeps 38.6 mV of ripple with up to 4 pulses a burst, and 55.8 mV with two pulses a burst at 1.8 V.
+     - risks ripple
+     - Row loop_delay_slow_hot of the project's own. Scratch runs showed that the wiring on n1 and n2 sets the edge and a faster second stage does not (5.27 ns at 15 uA). Every bias current of the comparator grew by 13/11 through an 11-unit mirror diode, which keeps the hysteresis ratio (note on the slow-and-hot loop delay). It costs 8 uA and about 0.9 points of efficiency, so the 66% stretch row is missed.
+     - comp_delay in CI at ss_cold with the temperature at 105 C: 4.82 ns (limit 5 ns), and 4.28 ns at ff_hot. Efficiency at tt and 1.8 V: 65.4%.
    * - C2
      - A ramp bench with a 200 ns maximum step showed PUMP rising, falling back and rising again at a trip in 3 of 200 mismatch samples at ss_cold, which voids those samples and could hide real chatter.
      - voids offset samples
      - Every ramp bench now has a 20 ns maximum step (note on the ramp benches).
      - `signoff sim signoff/leira.toml comp_offset --corner ss_cold --samples 200`, outside CI: all 200 samples clean, sigma 2.43 mV on the schematic.
-
+   * - C3
+     - At the slow-transistor, fast-passive crossing (ss, 1.62 V, -40 C, passives low) PUMP rose at the code-01 lower trip of comp_delay's 0.25 mV/us ramp, fell back after about 9 ns and rose again 143 ns later, so the measurement refused the run. The same crossing was clean before the bias of C1 was raised.
+     - void record, outside the corners
+     - None in the circuit. Before the edge PUMP sits near 0.6 V for tens of nanoseconds, because at ss and -40 C the low clamp does not conduct and the first stage crawls through its trip on so slow a ramp. The run's own deck, rerun outside signoff with its start-up file, repeats the double edge at its 20 ns maximum step and gives one clean edge at a 2 ns maximum step, so the double edge comes from the time step. The ramp benches keep their 20 ns step, which CI's time needs (note on the ramp benches), and the record keeps the void run.
+     - `make crossings` at commit 1bedf4d (doc/crossings.rst): comp_delay void at that crossing, every other bench there met. The reruns were outside CI.
+   * - C4
+     - With the sequencer's gate netlist in the powerdown bench the slow-and-hot crossing drew 4.58 uA in power-down, against 0.26 uA at ff_hot. 4.57 uA of it was in the 14 delay cells that the flow added to repair hold, whose pfet_01v8_hvt bin has a slow model that fails BSIM4's own parameter check.
+     - risks powerdown_current, model artifact
+     - The flow keeps the delay cells out (DONT_USE_CELLS) and repairs hold with plain buffers (note on delay-cell leakage).
+     - `signoff sim signoff/leira.toml powerdown --corner ss_cold --at temp=105`: 0.0086 uA. seq_flow in CI: no route violation, hold slack 0.087 ns at the fast Liberty corner with the 5% derate.
+   * - C5
+     - The plan held that no stability or start-up analysis applies. The comparator's two first-stage clamps close a loop from n1 through the second stage to n2 and back, and hyst_mirror's diode closes a loop through its kit gate resistor.
+     - analysis missing
+     - The comp_loop bench opens each loop at a gate by double injection and gives its gain, unity-gain frequency and phase margin at each corner (datasheet, Stability and start-up). No block is self-biased, since the bias comes from the IBIAS pin.
+     - `make datasheet-runs` at commit 9fbed97, extracted: every loop stable, least phase margin 39° (clamps, PUMP high, ss_cold). No row holds these margins.
