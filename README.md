@@ -77,7 +77,9 @@ The plot is drawn by doc/plots/converter_waves.py, as `make plots` does, from th
 | Layout | Area (um²) | Wiring (fF) |
 |---|---|---|
 | comparator | 2179 | 257 |
-| hyst_mirror | 1235 | 115 |
+| hyst_mirror | 1235 | 113 |
+
+Areas and wiring are from `signoff run signoff/comparator.toml` in the CI run of commit e3c6ebf (extracted).
 
 ![Comparator layout](doc/img/comparator_layout.png)
 
@@ -85,7 +87,7 @@ The plot is drawn by doc/plots/converter_waves.py, as `make plots` does, from th
 
 Both layouts are clean in KLayout's DRC deck and Magic's full rules and match their schematics in LVS (`signoff run signoff/comparator.toml`, SIGNOFF PASS in the same CI run). doc/notes/layout.md describes their floorplans.
 
-signoff/pending is empty: every row, cell and fault of the specification is built and met in that CI run.
+Every row, cell and fault of the specification is built and met in that CI run, so signoff/pending holds no key of signoff's own. It lists, under keys of the project's own, the figures still short of an aim: the efficiency stretch row, the converter's run time against the plan's 4 minutes, the void crossing run and the ripple stretch row at the slow-and-hot crossing.
 
 ## Ports
 

@@ -42,6 +42,8 @@ The testbench then runs the model and its own copy of the converter testbench, o
 
 ## Agreement
 
+The table below was taken before the comparator's bias was raised by 13/11. doc/model_records.rst holds the same figures for the final cells (`make model-records` at commit 8f75828), and the CI run of commit e3c6ebf gave 1.17, 0.72 and 0.39 mV.
+
 Each row is from `signoff sim signoff/leira.toml model --corner CORNER`, run by `make model-records` on commits 019149d (tt) and ebf5417 (ss_cold, ff_hot), which differ only in how a parameter file is read, with the comparator and hyst_mirror extracted and every other block schematic. The model's mean rail is compared with the transistors' over the same window.
 
 | Figure | tt | ss_cold | ff_hot |

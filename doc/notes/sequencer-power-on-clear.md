@@ -27,4 +27,4 @@ With the new logic and leira_logic, `signoff sim signoff/leira.toml converter --
 
 ## Cost
 
-The sequencer runs as d_cosim in the converter bench, so the efficiency rows leave out its 14 flip-flops, which are now clocked once a burst. benches/logic_power.sp runs leira_logic with the flow's gate netlist of the sequencer as kit cells, wakes it, and then drives PUMP high for one period in four, the burst rate at tt. `signoff sim signoff/leira.toml logic_power --corner tt` gave 2.2 uA from VIN with PUMP low and READY high, and 8.5 uA with the bursts, so the clocking during bursts costs 6.4 uA, about 0.7 points of efficiency at 1 mA.
+The sequencer runs as d_cosim in the converter bench, so the efficiency rows leave out its 14 flip-flops, which are now clocked once a burst. benches/logic_power.sp runs leira_logic with the flow's gate netlist of the sequencer as kit cells, wakes it, and then drives PUMP high for one period in four, the burst rate at tt. `signoff sim signoff/leira.toml logic_power --corner tt` at commit e3c6ebf, with the flow's final gate netlist, gave 2.2 uA from VIN with PUMP low and READY high, and 8.3 uA with the bursts, so the clocking during bursts costs 6.2 uA, about 0.7 points of efficiency at 1 mA (5.1 uA at ss_cold, 7.9 uA at ff_hot).
