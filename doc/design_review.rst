@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Fault reruns of converter rows would push CI past its time.
      - risks the CI time
      - Circuit faults aim at comparator benches, except the one that moves the model. One converter run is timed.
-     - The whole of CI took 1150 s on 8 cores, with the three faults in signoff/leira.toml and the one in signoff/comparator.toml, against 30 minutes. One converter run took 373 s at tt and 415 s at ss_cold against a target of 4 minutes, with the six converter runs, the three inside the model bench and the three of the model fault sharing the cores, so that target is missed.
+     - The whole of CI took 1150 s on 8 cores, with the three faults in signoff/leira.toml and the one in signoff/comparator.toml, against 30 minutes. One converter run took 373 s at tt and 415 s at ss_cold against a target of 4 minutes, with the six converter runs, the three inside the model bench and the three of the model fault sharing the cores, so that target is missed. A later CI run of commit 6ee59d5, with only documents and signoff/pending changed and the machine to itself, gave the same figures in 978 s, with 243 s at tt and 302 s at ss_cold.
    * - R8
      - During wake-up the first parallel phases pull CB below VSS until the junctions of S3 and S4 clamp it.
      - minor, silicon hazard

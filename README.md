@@ -57,7 +57,7 @@ The efficiency stretch row (66% at tt) is missed at 65.4%. The comparator's bias
 
 The sequencer testbench powers the real-number model up 300 times with EN tied high from set and seeded random register states. READY then comes from the starting state for at most 8.25 clock periods against its bound of 9, and is never high with the rail more than 20 mV below VREF after that. No logic whose READY is a register can hold it low from the first instant, so a user who needs READY valid at power-up must hold EN low until VIN is up.
 
-In that CI run the whole of `.ci/run` took 1150 s on 8 cores, against a target of 30 minutes, while other record runs shared the machine for its first 13 minutes. One converter run took 373 s at tt and 415 s at ss_cold, against a target of 4 minutes, which is missed.
+In that CI run the whole of `.ci/run` took 1150 s on 8 cores, against a target of 30 minutes, while other record runs shared the machine for its first 13 minutes. One converter run took 373 s at tt and 415 s at ss_cold, against a target of 4 minutes, which is missed. A later CI run on commit 6ee59d5, which changed only documents and signoff/pending, gave the same figures in every row, with the machine to itself. It took 978 s, and one converter run took 243 s at tt and 302 s at ss_cold, so the target is still missed at ss_cold.
 
 ## Records outside CI
 
