@@ -4,7 +4,7 @@ space := $(subst ,, )
 BENCH ?= converter
 CORNER ?= tt
 
-.PHONY: all run test bench rtl flow setup clean plots layout layout-plots crossings mismatch \
+.PHONY: all run test bench rtl flow setup clean plots layout layout-plots crossings burst-margin mismatch \
 	datasheet-runs datasheet-plots datasheet-characteristics
 
 all: run
@@ -72,10 +72,18 @@ plots: run
 # the model bench, the logic's own benches and the datasheet's benches without rows are left out
 CROSSING_BENCHES := comp_hyst comp_delay comp_offset comp_icmr comp_current powerdown seq_restart converter
 
-crossings: setup rtl flow layout
+# and the longest burst at code 11, slow and hot, with VREF raised by 3 sigma of the 200-sample offset
+BURST_OFFSET := 7.47m
+
+crossings: setup rtl flow layout burst-margin
 	sweeps/crossings.sh $(CROSSING_BENCHES)
 	python3 -m sweeps.crossings_table build/crossings doc/crossings.rst sweeps/crossings.toml \
-	  --benches $(subst $(space),$(comma),$(CROSSING_BENCHES))
+	  --benches $(subst $(space),$(comma),$(CROSSING_BENCHES)) --burst build/crossings/burst.log
+
+burst-margin: setup rtl flow layout
+	sweeps/logged.sh build/crossings/burst.log \
+	  signoff sim $(CONFIG) converter --corner ss_cold --at temp=105 --at hyst1=1 --at vref_offset=$(BURST_OFFSET) \
+	    --samples 0 -j 2 --out build/crossings/runs/burst
 
 # outside CI: 200 seeded mismatch samples of the offset bench, two at a time
 mismatch: setup layout

@@ -22,7 +22,9 @@ vmeter_bias vin_pin bias_src 0
 xpout ibias bias_gate bias_src bias_src sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reference through 1 kohm, 5 pF at the pin
-vref_source vref_source 0 0.7
+* vref_offset stands in for a comparator input offset in runs outside ci
+.param vref_offset = 0
+vref_source vref_source 0 {0.7 + vref_offset}
 rref vref_source vref 1k
 cref vref 0 5p
 
@@ -35,9 +37,12 @@ xclockbuf clock_source 0 0 clock_supply clock_supply clk sky130_fd_sc_hd__clkbuf
 ven en_source 0 pwl(0 0 100n 0 101n {vdd})
 xenbuf en_source 0 0 clock_supply clock_supply en sky130_fd_sc_hd__buf_1
 
-* code 01
-rhyst0 hyst0 vin_pin 1k
-rhyst1 hyst1 0 1k
+* code 01 unless a run sets hyst0 and hyst1, each tied to the pin or to ground through 1 kohm
+.param hyst0 = 1 hyst1 = 0
+bhyst0 hyst0_tie 0 v = {hyst0} * v(vin_pin)
+bhyst1 hyst1_tie 0 v = {hyst1} * v(vin_pin)
+rhyst0 hyst0 hyst0_tie 1k
+rhyst1 hyst1 hyst1_tie 1k
 
 xdut vin 0 vout vref ibias clk en hyst0 hyst1 ready leira
 cready ready 0 20f

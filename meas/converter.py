@@ -52,6 +52,17 @@ def longest_burst(times, gap):
     return longest
 
 
+def longest_high(data, name, start, stop):
+    """Longest time that name stays high, over the pulses that rise and fall inside start .. stop."""
+    falls = logic_edges(data, name, "fall")
+    longest = 0.0
+    for rise in logic_edges(data, name, "rise"):
+        later = falls[falls > rise]
+        if rise >= start and len(later) and later[0] <= stop:
+            longest = max(longest, float(later[0] - rise))
+    return longest
+
+
 def ready_check(data, en_rise):
     """READY against the first PUMP fall with the rail above VREF, as (ok, t_fall, t_ready)."""
     t_fall = None
@@ -109,6 +120,7 @@ def window_figures(data, start, stop):
     clock = logic_edges(data, "gclk", "rise")
     clock = clock[(clock >= start) & (clock <= stop)]
     figures["pulses_max"] = longest_burst(clock, BURST_GAP * PERIOD_S)
+    figures["pump_high_max_ns"] = 1e9 * longest_high(data, "pump", start, stop)
     figures["window_us"] = 1e6 * (stop - start)
     return figures
 

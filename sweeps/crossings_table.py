@@ -24,6 +24,12 @@ UNMEASURED = re.compile(r"^row (?P<name>\w+), not measured: (?P<reason>.+)$")
 CLOSING = re.compile(r"^Not a sign-off\. (?P<netlists>.+); runs in \S+$")
 MORE = re.compile(r"^(?P<rest>.*) and (?P<count>\d+) more$")
 OUT = re.compile(r"--out (?P<folder>\S+)")
+OFFSET = re.compile(rf"\bvref_offset=(?P<value>{NUMBER})(?P<prefix>[munp]?)\b")
+
+# READY drops after eight sequencer clock periods of unbroken PUMP
+DROP_PERIODS = 8
+PERIOD_NS = 20.0
+PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 
 class TableError(Exception):
@@ -312,7 +318,49 @@ def bench_table(bench, runs, specs):
     return lines
 
 
-def page(folder, config, root, chosen=None):
+def burst_section(path):
+    """Lines of the section on READY's drop margin, from the logged converter run at code 11."""
+    run = read_run(path, "converter")
+    first = primary(run)
+    if first not in run.results:
+        raise TableError(f"{path}: the run at {first} was void")
+    found = run.results[first]
+    missing = [name for name in ("pump_high_max_ns", "pulses_max", "ready_ok") if name not in found]
+    if missing:
+        raise TableError(f"{path}: no {', '.join(missing)} at {first}")
+    offset = OFFSET.search(run.command)
+    if not offset:
+        raise TableError(f"{path}: the command {run.command!r} sets no vref_offset")
+    offset_mv = 1e3 * float(offset["value"]) * PREFIX[offset["prefix"]]
+
+    high = float(found["pump_high_max_ns"])
+    limit = DROP_PERIODS * PERIOD_NS
+    margin = limit - high
+    held = "stayed high" if float(found["ready_ok"]) == 1 else "did not stay high"
+    title = "READY's drop margin"
+    return [
+        title, "-" * len(title), "",
+        f"READY drops after {DROP_PERIODS} sequencer clock periods ({limit:g} ns) of unbroken PUMP, so a "
+        "regulation burst must end well before that. The longest bursts come at code 11 with a slow, hot "
+        "comparator and the lowest supply, and a comparator offset that raises the trips makes them longer, "
+        f"because it leaves less headroom for each cycle. The run below is the converter bench at the slow, hot "
+        f"crossing (ss, 1.62 V, 105 C) at code 11, with VREF raised by {offset_mv:.2f} mV to stand in for "
+        "an input offset of +3 sigma.",
+        "",
+        ".. list-table::", "   :header-rows: 1", "",
+        "   * - Figure", "     - Value",
+        "   * - longest PUMP high in regulation", f"     - {high:.1f} ns ({high / PERIOD_NS:.2f} periods)",
+        "   * - most clock pulses in one burst", f"     - {int(float(found['pulses_max']))}",
+        "   * - margin to READY's drop", f"     - {margin:.1f} ns ({margin / PERIOD_NS:.2f} periods)",
+        "   * - READY after it first rose", f"     - {held}",
+        "",
+        f"Command: ``{run.command}``, at commit {run.commit} on {run.date[:10]}, {run.seconds} s. "
+        f"{run.netlists}.",
+        "",
+    ]
+
+
+def page(folder, config, root, chosen=None, burst=None):
     specs, benches = config_specs(config, root)
     left_out = []
     if chosen is not None:
@@ -373,21 +421,28 @@ def page(folder, config, root, chosen=None):
         lines.append("")
         lines += bench_table(bench, runs[bench], specs)
         lines.append("")
+    if burst is not None:
+        lines += burst_section(burst)
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
 def main(argv):
     chosen = None
-    if len(argv) >= 2 and argv[-2] == "--benches":
-        chosen = [bench for bench in argv[-1].split(",") if bench]
+    burst = None
+    while len(argv) >= 2 and argv[-2] in ("--benches", "--burst"):
+        if argv[-2] == "--benches":
+            chosen = [bench for bench in argv[-1].split(",") if bench]
+        else:
+            burst = argv[-1]
         argv = argv[:-2]
     if len(argv) not in (2, 3):
-        print("usage: python3 -m sweeps.crossings_table FOLDER OUTPUT [CONFIG] [--benches A,B]", file=sys.stderr)
+        print("usage: python3 -m sweeps.crossings_table FOLDER OUTPUT [CONFIG] [--benches A,B] [--burst LOG]",
+              file=sys.stderr)
         return 2
     folder, output = argv[:2]
     config = argv[2] if len(argv) == 3 else "sweeps/crossings.toml"
     try:
-        text = page(folder, config, os.getcwd(), chosen)
+        text = page(folder, config, os.getcwd(), chosen, burst)
     except TableError as error:
         print(f"crossings_table: {error}", file=sys.stderr)
         return 1

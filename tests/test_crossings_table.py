@@ -292,3 +292,69 @@ def test_missed_stretch_row_allows_exit_0(project, stretch, fails):
             crossings_table.page(logs, "scratch.toml", root)
     else:
         assert "gain_goal" in crossings_table.page(logs, "scratch.toml", root)
+
+
+BURST_PLACE = "ss_cold hyst1=1.0 temp=105.0 vref_offset=7.47m"
+
+
+def write_burst(folder, figures="pump_high_max_ns=91.6, pulses_max=5, ready_ok=1",
+                command="signoff sim signoff/leira.toml converter --corner ss_cold --at temp=105 "
+                        "--at hyst1=1 --at vref_offset=7.47m"):
+    path = os.path.join(folder, "burst.log")
+    with open(path, "w") as handle:
+        handle.write(f"converter {BURST_PLACE}: {figures}\n"
+                     f"converter {BURST_PLACE} vdd=1.8: pump_high_max_ns=60.0, pulses_max=3, ready_ok=1\n"
+                     "Not a sign-off. Schematic of powerdown; runs in build/x/spec\n")
+    with open(path + ".status", "w") as handle:
+        handle.write(f"command = {command}\nexit = 0\nseconds = 300\ncommit = abc1234\n"
+                     "date = 2026-12-25T08:00:00Z\n")
+    return path
+
+
+def test_burst_margin_known_answer(tmp_path):
+    text = "\n".join(crossings_table.burst_section(write_burst(str(tmp_path))))
+    assert "91.6 ns (4.58 periods)" in text
+    assert "68.4 ns (3.42 periods)" in text
+    assert "VREF raised by 7.47 mV" in text
+    assert "     - 5\n" in text
+    assert "stayed high" in text and "did not" not in text
+
+
+def test_burst_margin_ready_dropped(tmp_path):
+    path = write_burst(str(tmp_path), figures="pump_high_max_ns=170.0, pulses_max=9, ready_ok=0")
+    text = "\n".join(crossings_table.burst_section(path))
+    assert "-10.0 ns (-0.50 periods)" in text
+    assert "did not stay high" in text
+
+
+def test_burst_margin_missing_figure_fails(tmp_path):
+    path = write_burst(str(tmp_path), figures="pulses_max=5, ready_ok=1")
+    with pytest.raises(crossings_table.TableError, match="pump_high_max_ns"):
+        crossings_table.burst_section(path)
+
+
+def test_burst_margin_without_offset_fails(tmp_path):
+    path = write_burst(str(tmp_path), command="signoff sim signoff/leira.toml converter --corner ss_cold")
+    with pytest.raises(crossings_table.TableError, match="vref_offset"):
+        crossings_table.burst_section(path)
+
+
+def test_burst_margin_garbled_fails(tmp_path):
+    path = write_burst(str(tmp_path), figures="pump_high_max_ns=9x1.6, pulses_max=5")
+    with pytest.raises(crossings_table.TableError):
+        crossings_table.burst_section(path)
+
+
+def test_burst_margin_missing_log_fails(tmp_path):
+    with pytest.raises(crossings_table.TableError, match="no such log"):
+        crossings_table.burst_section(os.path.join(str(tmp_path), "burst.log"))
+
+
+def test_main_appends_burst_section(project, tmp_path, monkeypatch):
+    root, logs = project
+    monkeypatch.chdir(root)
+    output = os.path.join(str(tmp_path), "page.rst")
+    burst = write_burst(str(tmp_path))
+    assert crossings_table.main([logs, output, "scratch.toml", "--benches", "alpha", "--burst", burst]) == 0
+    text = open(output).read()
+    assert text.index("alpha\n-----") < text.index("READY's drop margin")

@@ -130,6 +130,7 @@ def test_known_answer(tmp_path):
     drawn = VIN * (0.605e-3 * 2.125 + 0.405e-3 * 1.875 + 29.4e-6)
     assert figures["efficiency_pct"] == pytest.approx(100 * 0.71e-3 * 4.0 / drawn, abs=0.01)
     assert figures["pulses_max"] == 3
+    assert figures["pump_high_max_ns"] == pytest.approx(100, abs=0.01)
 
 
 # wake-up ends at 1.0714 us with the rail at 0.68 V, regulation holds the rail at 0.69 to 0.73 V
@@ -161,7 +162,8 @@ def test_print_order(tmp_path):
     stress = [f"{switch}_{kind}" for switch in ("s1", "s2", "s3", "s4") for kind in ("vgs", "vgd")] + ["stress"]
     assert list(figures) == (["wake_us", "cb_min_v"] + [f"{name}_wake_v" for name in stress]
                              + ["ipin_peak_wake_ma", "ready_ok", "ready_delay_ns", "vout_mean_v", "vout_min_v",
-                                "ripple_mv", "efficiency_pct", "pulses_max", "window_us"]
+                                "ripple_mv", "efficiency_pct", "pulses_max", "pump_high_max_ns",
+                                "window_us"]
                              + [f"{name}_reg_v" for name in stress]
                              + ["ipin_peak_reg_ma", "cb_min_run_v", "ct_max_run_v", "regulating"])
 
@@ -230,6 +232,22 @@ def test_longest_burst_either_order(tmp_path, early, late):
     bursts[5] = (TROUGHS[5] + 5 * NS, early)
     bursts[15] = (TROUGHS[15] + 5 * NS, late)
     assert measure(tmp_path, gclk=pulses(bursts))[0]["pulses_max"] == 4
+
+
+@pytest.mark.parametrize("early, late", [(140, 120), (120, 140)])
+def test_longest_pump_high_either_order(tmp_path, early, late):
+    pump = [EN_RISE + 50 * NS, PEAK]
+    for index, trough in enumerate(TROUGHS):
+        width = {5: early, 15: late}.get(index, 100)
+        pump += [trough, trough + width * NS]
+    figures, _ = measure(tmp_path, pump=logic([t for t in pump if t < STOP]))
+    assert figures["pump_high_max_ns"] == pytest.approx(140, abs=0.01)
+
+
+def test_pump_high_outside_window_ignored(tmp_path):
+    # the wake-up pulse of EN_RISE + 50 ns to PEAK is over 1 us long, before the window
+    figures, _ = measure(tmp_path)
+    assert figures["pump_high_max_ns"] < 200
 
 
 def test_burst_gap():
