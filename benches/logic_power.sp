@@ -24,7 +24,18 @@ vpump pump_source 0 pwl(0 {vdd} 903n {vdd} 903.1n 0 1203n 0
 + 1843.1n {vdd} 1863n {vdd} 1863.1n 0 1923n 0 1923.1n {vdd} 1943n {vdd} 1943.1n 0 2003n 0)
 xpumpbuf pump_source 0 0 bench_supply bench_supply pump sky130_fd_sc_hd__buf_1
 
-xlogic vin 0 clk en pump clkg bias_en clken ready leira_logic
+* bias as at the top, a bench pmos mirror of 5 ua into powerdown and hyst_mirror, for the pump timer's vbn,
+* on the bench supply so that the meter sees the logic alone
+vbias_ref bias_ref 0 {vdd}
+iref bias_gate 0 5u
+xpref bias_gate bias_gate bias_ref bias_ref sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpout ibias bias_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd bench_supply 0 bias_en ibias ibias_int vbn pd pdb hold powerdown
+xhyst 0 ibias_int 0 0 bench_supply bench_supply vbn hyst_mirror
+cw_ibias_int ibias_int 0 10f
+cw_vbn vbn 0 15f
+
+xlogic vin 0 clk en pump vbn clkg bias_en clken ready leira_logic
 cclkg clkg 0 3f
 cbias_en bias_en 0 5f
 cclken clken 0 5f

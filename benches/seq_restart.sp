@@ -23,7 +23,17 @@ vpump pump_source 0 pwl(0 {vdd} 145n {vdd} 145.1n 0 645n 0 645.1n {vdd}
 + 1440n {vdd} 1440.1n 0 1600n 0 1600.1n {vdd} 1640n {vdd} 1640.1n 0)
 xpumpbuf pump_source 0 0 vin vin pump sky130_fd_sc_hd__buf_1
 
-xlogic vin 0 clk en pump clkg bias_en clken ready leira_logic
+* bias as at the top, a bench pmos mirror of 5 ua into powerdown and hyst_mirror, for the pump timer's vbn
+vbias_ref bias_ref 0 {vdd}
+iref bias_gate 0 5u
+xpref bias_gate bias_gate bias_ref bias_ref sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpout ibias bias_gate vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd vin 0 bias_en ibias ibias_int vbn pd pdb hold powerdown
+xhyst 0 ibias_int 0 0 vin vin vbn hyst_mirror
+cw_ibias_int ibias_int 0 10f
+cw_vbn vbn 0 15f
+
+xlogic vin 0 clk en pump vbn clkg bias_en clken ready leira_logic
 
 * input of the analog clock gate and the blocks that the outputs drive
 cclkg clkg 0 3f

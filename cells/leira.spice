@@ -1,4 +1,4 @@
-.subckt leira_logic VIN VSS CLK EN PUMP CLKG BIAS_EN CLKEN READY
+.subckt leira_logic VIN VSS CLK EN PUMP VBN CLKG BIAS_EN CLKEN READY
 
 * clock enters only while enabled
 xclkand CLK EN VSS VSS VIN VIN CLKG sky130_fd_sc_hd__and2_2
@@ -11,8 +11,13 @@ xseqgate CLKG SEQ_WAKE VSS VSS VIN VIN CLKS sky130_fd_sc_hd__dlclkp_1
 cw_seq_wake SEQ_WAKE VSS 2f
 cw_clks CLKS VSS 4f
 
+* pump timer, clears ready without the clock when the pump runs too long
+xtimer VIN VSS VBN PUMP BIAS_EN TIMEOUT ready_timer
+cw_timeout TIMEOUT VSS 2f
+cw_timer_vbn VBN VSS 3f
+
 * sequencer, from cells/sequencer_cosim.spice (icarus) or the flow's gate netlist
-xseq VIN VSS CLKS EN PUMP bias_en_s clken_s ready_s sequencer
+xseq VIN VSS CLKS EN PUMP TIMEOUT bias_en_s clken_s ready_s sequencer
 
 * output buffers give the analog blocks real edges
 xbufbias bias_en_s VSS VSS VIN VIN BIAS_EN sky130_fd_sc_hd__buf_2
@@ -25,7 +30,7 @@ cw_ready READY VSS 4f
 
 .subckt leira VIN VSS VOUT VREF IBIAS CLK EN HYST0 HYST1 READY
 
-xlogic VIN VSS CLK EN PUMP CLKG BIAS_EN CLKEN READY leira_logic
+xlogic VIN VSS CLK EN PUMP VBN CLKG BIAS_EN CLKEN READY leira_logic
 
 * bias and control
 xpd VIN VSS BIAS_EN IBIAS IBIAS_INT VBN PD PDB HOLD powerdown

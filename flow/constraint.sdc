@@ -6,8 +6,9 @@ set_clock_uncertainty 0.25 [get_clocks clk]
 set_clock_transition 0.15 [get_clocks clk]
 
 # en and pump are asynchronous and each enters through a two-flop synchroniser
-set_false_path -from [get_ports {en pump}]
-set_input_transition 0.2 [get_ports {en pump}]
+# timeout only clears ready_q, and lifts while pump_low_sync still holds its input low
+set_false_path -from [get_ports {en pump timeout}]
+set_input_transition 0.2 [get_ports {en pump timeout}]
 
 # outputs drive buffers of the macro's own logic
 set_output_delay 4 -clock clk [all_outputs]

@@ -4,7 +4,7 @@ import re
 import sys
 
 OUTPUT_PINS = ("X", "Y", "Q", "Q_N", "GCLK", "HI", "LO")
-PORTS = ("clk", "en", "pump", "bias_en", "clken", "ready")
+PORTS = ("clk", "en", "pump", "timeout", "bias_en", "clken", "ready")
 SUPPLIES = {"VPWR": "VIN", "VPB": "VIN", "VGND": "VSS", "VNB": "VSS"}
 SUPPLY_NETS = {"VDD": "VIN", "VPWR": "VIN", "VSS": "VSS", "VGND": "VSS"}
 INSTANCE = re.compile(r"^(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\((.*)\)$", re.S)
@@ -45,7 +45,7 @@ def statements(verilog):
 
 
 def convert(verilog, pins):
-    lines = [".subckt sequencer VIN VSS CLK EN PUMP BIAS_EN CLKEN READY"]
+    lines = [".subckt sequencer VIN VSS CLK EN PUMP TIMEOUT BIAS_EN CLKEN READY"]
     count = 0
     for statement in statements(verilog):
         keyword = statement.split()[0]

@@ -1,4 +1,4 @@
-"""Figures of the sequencer restart bench."""
+"""Figures of the sequencer restart bench and the ready_stop bench."""
 
 import os
 import sys
@@ -9,6 +9,7 @@ from meas import wave
 
 COLUMNS = ("clk", "en", "pump", "bias_en", "clken", "ready", "vin")
 OUTPUTS = ("bias_en", "clken", "ready")
+STOP_COLUMNS = ("clk", "en", "pump", "timeout", "ready", "vin")
 CLEAR_S = 2e-9
 SETTLE_CYCLES = 32
 
@@ -92,6 +93,63 @@ def measure_restart(data):
     return figures
 
 
+def high_spans(data, name):
+    """(rise, fall) of every pulse of name that starts and ends inside the data."""
+    rises = edges(data, name, "rise")
+    falls = edges(data, name, "fall")
+    spans = []
+    for rise in rises:
+        fall = first_after(falls, rise)
+        if fall is not None:
+            spans.append((float(rise), fall))
+    return spans
+
+
+def measure_ready_stop(data):
+    data.need(*STOP_COLUMNS)
+
+    clock = np.sort(np.concatenate((edges(data, "clk", "rise"), edges(data, "clk", "fall"))))
+    if len(clock) < 2:
+        raise wave.MeasureError(f"{data.path}: CLK does not run")
+    stop = float(clock[-1])
+
+    ready_rise = edges(data, "ready", "rise")
+    ready_fall = edges(data, "ready", "fall")
+    if len(ready_rise) == 0 or ready_rise[0] > stop:
+        raise wave.MeasureError(f"{data.path}: READY does not rise before the clock stops")
+    up = float(ready_rise[0])
+
+    pump_run = first_after(edges(data, "pump", "rise"), stop)
+    if pump_run is None:
+        raise wave.MeasureError(f"{data.path}: PUMP does not rise after the clock stops")
+    if first_after(edges(data, "pump", "fall"), pump_run) is not None:
+        raise wave.MeasureError(f"{data.path}: PUMP falls again after the clock stops")
+
+    bursts = [fall - rise for rise, fall in high_spans(data, "pump") if rise > up and fall < stop]
+    if not bursts:
+        raise wave.MeasureError(f"{data.path}: no PUMP burst between READY rising and the clock stopping")
+
+    fall = first_after(ready_fall, stop)
+    if fall is None:
+        raise wave.MeasureError(f"{data.path}: READY does not fall after the clock stops")
+    expired = first_after(edges(data, "timeout", "rise"), pump_run)
+    if expired is None:
+        raise wave.MeasureError(f"{data.path}: TIMEOUT does not rise after PUMP does")
+
+    return {
+        "fall_ns": 1e9 * (fall - stop),
+        "timeout_ns": 1e9 * (expired - pump_run),
+        "burst_ns": 1e9 * max(bursts),
+        "ready_kept": first_after(ready_fall, up) > stop,
+    }
+
+
+def ready_stop():
+    data = wave.read(os.path.join(wave.run_dir(), "ready_stop.dat"))
+    for name, value in measure_ready_stop(data).items():
+        wave.emit(name, value)
+
+
 def restart():
     data = wave.read(os.path.join(wave.run_dir(), "seq_restart.dat"))
     for name, value in measure_restart(data).items():
@@ -99,4 +157,4 @@ def restart():
 
 
 if __name__ == "__main__":
-    sys.exit(wave.main({"restart": restart}))
+    sys.exit(wave.main({"restart": restart, "ready_stop": ready_stop}))

@@ -38,6 +38,9 @@ module leira_model (
     real cfly_pf;
     real cb_pf;
 
+    // pump timer of leira_logic
+    real timeout_ns;
+
     // consumption
     real iq_pump_ua;
     real iq_idle_ua;
@@ -71,6 +74,8 @@ module leira_model (
     logic pump_raw = 1'b0;
     logic seq_clock_open;
     logic seq_clock;
+    logic timeout = 1'b0;
+    int   timer_starts = 0;
 
     function automatic real plusarg(input string name, input real fallback);
         real value;
@@ -122,6 +127,8 @@ module leira_model (
         qdrive_pc  = plusarg("qdrive_pc", 2.747);
         qclock_pc  = plusarg("qclock_pc", 0.0559);
 
+        timeout_ns = plusarg("timeout_ns", 306.0);
+
         step_ns = plusarg("step_ns", 0.02);
     end
 
@@ -152,10 +159,28 @@ module leira_model (
         seq_clock = clk_enabled && seq_clock_open;
     end
 
+    // pump timer, restarted by each PUMP rise and cleared at once while PUMP is low
+    // PUMP is held low while BIAS_EN is low, so the timer's power-down state needs no model of its own.
+    task automatic expire(input int start);
+        #(timeout_ns);
+        if (start == timer_starts)
+            timeout = 1'b1;
+    endtask
+
+    always @(pump) begin
+        timer_starts++;
+        timeout = 1'b0;
+        if (pump === 1'b1)
+            fork
+                expire(timer_starts);
+            join_none
+    end
+
     sequencer u_sequencer (
         .clk     (seq_clock),
         .en      (en || !started),
         .pump    (pump),
+        .timeout (timeout),
         .bias_en (bias_en),
         .clken   (clken),
         .ready   (ready)

@@ -4,6 +4,7 @@ module sequencer (
     input  logic clk,
     input  logic en,
     input  logic pump,
+    input  logic timeout,
     output logic bias_en,
     output logic clken,
     output logic ready
@@ -21,6 +22,7 @@ module sequencer (
     logic [2:0] pump_periods;
     logic       pump_high;
     logic       pump_long;
+    logic       ready_clear_n;
     logic       ready_q;
 
     // reset-release synchroniser
@@ -79,8 +81,13 @@ module sequencer (
     assign pump_long = pump_periods == 3'(PUMP_HIGH_PERIODS - 1);
 
     // ready is a power-good: it drops when the pump runs longer than any regulation burst
-    always_ff @(posedge clk or negedge en) begin
-        if (!en)
+    // The count needs the clock, so the pump timer clears ready_q without it. The timer lets go within
+    // a few nanoseconds of PUMP falling, while pump_low_sync takes two clock edges to follow, so with
+    // the clock running ready_q is low at its input when the clear lifts.
+    assign ready_clear_n = en && !timeout;
+
+    always_ff @(posedge clk or negedge ready_clear_n) begin
+        if (!ready_clear_n)
             ready_q <= 1'b0;
         else if (!clken || pump_long)
             ready_q <= 1'b0;

@@ -5,6 +5,7 @@ module sequencer_cosim (
     input  logic clk,
     input  logic en,
     input  logic pump,
+    input  logic timeout,
     output logic bias_en,
     output logic clken,
     output logic ready
@@ -20,6 +21,7 @@ module sequencer_cosim (
         .clk     (clk),
         .en      (en || !started),
         .pump    (pump),
+        .timeout (timeout),
         .bias_en (bias_en),
         .clken   (clken),
         .ready   (ready)

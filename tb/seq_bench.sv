@@ -201,7 +201,8 @@ module seq_sequence #(
     output int  bias_cycles,
     output int  clken_cycles,
     output real ready_delay_ns,
-    output int  gated_periods
+    output int  gated_periods,
+    output real stop_fall_ns
 );
 
     localparam real PERIOD_NS = 20.0;
@@ -210,12 +211,18 @@ module seq_sequence #(
     localparam int  SETTLE_CYCLES = 32;
     localparam int  BIAS_CYCLES = 2;
     localparam int  READY_PERIODS = 5;
+    localparam real STOP_FALL_NS = 500.0;
+    localparam real CLOCK_OFF_NS = 600.0;
+    localparam int  RETURN_PERIODS = 20;
 
     localparam int WAKE_UP = 0;
     localparam int SHORT_PULSE = 1;
     localparam int LOW_IN_COUNT = 2;
+    localparam int CLOCK_STOP = 3;
 
     logic clk = 1'b0;
+    logic clock_stopped = 1'b0;
+    real  clock_edge_ns = 0.0;
     logic en = 1'b0;
     real  vout;
     logic pump;
@@ -238,16 +245,19 @@ module seq_sequence #(
         .ready   (ready)
     );
 
-    // clock as in the converter bench, rising edges at 10 ns + k 20 ns
+    // clock as in the converter bench, rising edges at 10 ns + k 20 ns, held low while stopped
     initial begin
         #(PERIOD_NS / 2);
         forever begin
-            clk = 1'b1;
+            clk = !clock_stopped;
             #(PERIOD_NS / 2);
             clk = 1'b0;
             #(PERIOD_NS / 2);
         end
     end
+
+    always @(clk)
+        clock_edge_ns = $realtime;
 
     always @(negedge pump) begin
         pump_fall_ns = $realtime;
@@ -350,12 +360,42 @@ module seq_sequence #(
               $sformatf("%s: sequencer clock gated in %0d periods", what, gated_periods - gated_before));
     endtask
 
+    // READY must fall without the clock, then return once the clock runs again
+    task automatic clock_stop(input string what);
+        real last_edge_ns;
+        int  periods;
+
+        @(negedge clk);
+        #1;
+        clock_stopped = 1'b1;
+        last_edge_ns = clock_edge_ns;
+        while (ready === 1'b1 && $realtime < last_edge_ns + CLOCK_OFF_NS)
+            #0.5;
+        stop_fall_ns = ready === 1'b1 ? -1.0 : $realtime - last_edge_ns;
+        check(ready !== 1'b1 && stop_fall_ns <= STOP_FALL_NS,
+              $sformatf("%s: READY low within %0.0f ns (%0.1f ns)", what, STOP_FALL_NS, stop_fall_ns));
+        check(pump === 1'b1, {what, ": PUMP high when READY falls"});
+
+        #(last_edge_ns + CLOCK_OFF_NS - $realtime);
+        check(ready === 1'b0, {what, ": READY held low while the clock is stopped"});
+        clock_stopped = 1'b0;
+        periods = 0;
+        while (ready !== 1'b1 && periods < RETURN_PERIODS) begin
+            @(posedge clk);
+            #1;
+            periods++;
+        end
+        check(ready === 1'b1 && vout >= dut.vref - MARGIN_V,
+              $sformatf("%s: READY back with the rail up within %0d clock periods", what, RETURN_PERIODS));
+    endtask
+
     initial begin
         failures = 0;
         checks = 0;
         bias_cycles = 0;
         clken_cycles = 0;
         ready_delay_ns = 0.0;
+        stop_fall_ns = 0.0;
 
         #105;
         en = 1'b1;
@@ -387,6 +427,14 @@ module seq_sequence #(
                 regulate("regulation after the restart", STOP_NS - 20.0);
             end
 
+            // CLK stops in regulation, so the pump runs on with the sequencer's clock stopped
+            CLOCK_STOP: begin
+                wake_up("wake-up", 1'b0);
+                regulate("regulation", $realtime + 300.0);
+                clock_stop("clock stopped");
+                regulate("regulation after the clock returns", STOP_NS - 20.0);
+            end
+
             default: check(1'b0, "known scenario");
         endcase
         finished = 1'b1;
@@ -405,7 +453,8 @@ module seq_bench;
 
     localparam real STOP_NS = 2500.0;
     localparam real PERIOD_NS = 20.0;
-    localparam int  SCENARIOS = 3;
+    localparam int  SCENARIOS = 4;
+    localparam int  CLOCK_STOP = 3;
     localparam int  STARTS = 300;
     localparam int  LANES = 25;
     localparam int  PUMP_HIGH_PERIODS = 8;
@@ -416,6 +465,7 @@ module seq_bench;
     int  scenario_clken_cycles [SCENARIOS];
     real scenario_ready_delay [SCENARIOS];
     int  scenario_gated [SCENARIOS];
+    real scenario_stop_fall [SCENARIOS];
     int  lane_failures [LANES];
     int  lane_started [LANES];
     real lane_false_ready [LANES];
@@ -428,7 +478,8 @@ module seq_bench;
             .bias_cycles    (scenario_bias_cycles[i]),
             .clken_cycles   (scenario_clken_cycles[i]),
             .ready_delay_ns (scenario_ready_delay[i]),
-            .gated_periods  (scenario_gated[i])
+            .gated_periods  (scenario_gated[i]),
+            .stop_fall_ns   (scenario_stop_fall[i])
         );
     end
 
@@ -485,6 +536,7 @@ module seq_bench;
         $display("clken_cycles = %0d", scenario_clken_cycles[0]);
         $display("ready_delay_ns = %0.1f", scenario_ready_delay[0]);
         $display("gated_periods = %0d", gated);
+        $display("clock_stop_fall_ns = %0.1f", scenario_stop_fall[CLOCK_STOP]);
         $display("starts = %0d", starts);
         $display("start_failures = %0d", start_failures);
         $display("recovery_bound_periods = %0d", PUMP_HIGH_PERIODS + 1);

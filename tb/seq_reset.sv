@@ -7,6 +7,9 @@ module seq_reset;
     localparam int RANDOM_STATES = 300;
     localparam int SEED = 7301;
 
+    // the shortest time-out the pump timer is sized for, so that the twelve-period pump run meets it too
+    localparam real TIMEOUT_NS = 200.0;
+
     logic clk = 1'b0;
     logic en = 1'b1;
     logic pump = 1'b1;
@@ -16,6 +19,8 @@ module seq_reset;
     logic bias_en;
     logic clken;
     logic ready;
+    logic timeout = 1'b0;
+    int   timer_starts = 0;
 
     logic checking = 1'b0;
     int   states = 0;
@@ -37,10 +42,31 @@ module seq_reset;
 
     assign seq_clock = clk_enabled && gate_open;
 
+    // pump timer of leira_logic: runs out while PUMP and BIAS_EN are high and is cleared at once by
+    // PUMP low; with PUMP high and BIAS_EN low its power-down clamp empties it, so it is out at once
+    task automatic expire(input int start);
+        #(TIMEOUT_NS);
+        if (start == timer_starts)
+            timeout = 1'b1;
+    endtask
+
+    always @(pump or bias_en) begin
+        timer_starts++;
+        if (pump !== 1'b1)
+            timeout = 1'b0;
+        else if (bias_en === 1'b0)
+            timeout = 1'b1;
+        else if (bias_en === 1'b1 && !timeout)
+            fork
+                expire(timer_starts);
+            join_none
+    end
+
     sequencer dut (
         .clk     (seq_clock),
         .en      (en),
         .pump    (pump),
+        .timeout (timeout),
         .bias_en (bias_en),
         .clken   (clken),
         .ready   (ready)

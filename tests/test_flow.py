@@ -93,7 +93,7 @@ KIT = {
     "sky130_fd_sc_hd__tapvpwrvgnd_1": ["VGND", "VPWR"],
 }
 
-NETLIST = """module sequencer (bias_en, clk, clken, en, pump, ready, VSS, VDD);
+NETLIST = """module sequencer (bias_en, clk, clken, en, pump, ready, timeout, VSS, VDD);
  output bias_en;
  input clk;
  wire \\count[0] ;
@@ -102,17 +102,19 @@ NETLIST = """module sequencer (bias_en, clk, clken, en, pump, ready, VSS, VDD);
  sky130_fd_sc_hd__inv_1 _1_ (.A(\\count[0] ), .Y(ready), .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD));
  sky130_fd_sc_hd__clkbuf_1 clkload0 (.A(clk), .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD));
  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_1 (.VGND(VSS), .VPWR(VDD));
+ sky130_fd_sc_hd__inv_1 _2_ (.A(timeout), .Y(timeout_n), .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD));
 endmodule
 """
 
 
 def test_gates_in_kit_pin_order():
     lines = gates_spice.convert(NETLIST, KIT).splitlines()
-    assert lines[0] == ".subckt sequencer VIN VSS CLK EN PUMP BIAS_EN CLKEN READY"
+    assert lines[0] == ".subckt sequencer VIN VSS CLK EN PUMP TIMEOUT BIAS_EN CLKEN READY"
     assert lines[1] == "xcount_q_0___DFF_ CLK PUMP EN VSS VSS VIN VIN n_count_0_ sky130_fd_sc_hd__dfrtp_1"
     assert lines[2] == "x_1_ n_count_0_ VSS VSS VIN VIN READY sky130_fd_sc_hd__inv_1"
     assert lines[3].split()[-2].startswith("open_")
     assert lines[4] == "xTAP_1 VSS VIN sky130_fd_sc_hd__tapvpwrvgnd_1"
+    assert lines[5] == "x_2_ TIMEOUT VSS VSS VIN VIN n_timeout_n sky130_fd_sc_hd__inv_1"
     assert lines[-1] == ".ends sequencer"
 
 

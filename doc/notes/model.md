@@ -15,6 +15,8 @@ The real-number model of Leira is the module leira_model in model/leira.sv. It r
 
 The clock is ANDed with EN. The sequencer's clock passes a latch-based gate enabled by PUMP or NOT READY, which is kept in an always block of its own. The sequencer sees EN high for the first picosecond, as in the d_cosim wrapper, so that a low EN at time zero clears it.
 
+The pump timer of the logic raises TIMEOUT once PUMP has stayed high for timeout_ns, and drops it as soon as PUMP falls, which clears the sequencer's READY register without the clock. Each PUMP rise starts the time-out afresh. PUMP is held low while BIAS_EN is low, so the timer's power-down state needs no model of its own.
+
 The comparator sets PUMP when the rail falls below VREF plus the code's lower trip and clears it above VREF plus the upper trip. PUMP follows that decision by a transport delay, one for each edge and code, and rests low while BIAS_EN is low. The clock gate is a latch transparent while the clock is low, so GCLK is the clock while PUMP and CLKEN are high and never glitches.
 
 Both phases end a phase delay after their GCLK edge and the next phase starts a dead time later. The stage rests in the parallel phase while GCLK is stopped, and HOLD (BIAS_EN low) opens every switch. In the series phase the current is (VIN − VFLY − VOUT) / (0.5 ohm + R1 + R3), the 0.5 ohm being the bench's source. In the parallel phase it is (VFLY − VOUT) / (R2 + R4). It charges or discharges the flying capacitor and, less the load of 1 mA × tanh(VOUT / 50 mV), the 2 nF output.
@@ -37,6 +39,8 @@ Each parameter is a plusarg, and its default is the figure of the model testbenc
 | qdrive_pc, qclock_pc | the same run, supply charge of the clock path and drive, with GCLK running and stopped |
 | cfly_pf | flying_cap alone, top plate stepped by 1 V |
 | cb_pf | power_stage with every switch off and the top level's capacitors on CB, CB stepped from 0 to 0.70 V |
+
+timeout_ns is the one parameter that the testbench does not take at the corner. It keeps its default, 306 ns, the pump timer's time-out in ready_stop at tt (schematic, commit of the pump timer), because no PUMP run in the converter's regulation comes near it and none of the testbench's figures depends on it. The same bench gives 347 ns at ss_cold and 285 ns at ff_hot.
 
 The testbench then runs the model and its own copy of the converter testbench, on the same stimulus, and prints the difference of their mean rails.
 
