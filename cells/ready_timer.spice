@@ -13,8 +13,8 @@ xswitch ramp PUMP sink VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xunit sink VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down clamp of the unit's drain, which the unit no longer holds with vbn at vss
-* With pump high in power-down the clamp empties the ramp through the switch, so TIMEOUT rests high
-* there. Nothing pulls the ramp up then, so no current flows.
+* with pump high in power-down the clamp empties the ramp through the switch, so timeout rests high
+* there, and with nothing pulling the ramp up no current flows
 xbiasn bias_n BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbiasp bias_n BIAS_EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamp sink bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -40,7 +40,7 @@ Each parameter is a plusarg, and its default is the figure of the model testbenc
 | cfly_pf | flying_cap alone, top plate stepped by 1 V |
 | cb_pf | power_stage with every switch off and the top level's capacitors on CB, CB stepped from 0 to 0.70 V |
 
-timeout_ns is the one parameter that the testbench does not take at the corner. It keeps its default, 306 ns, the pump timer's time-out in ready_stop at tt (schematic, commit of the pump timer), because no PUMP run in the converter's regulation comes near it and none of the testbench's figures depends on it. The same bench gives 347 ns at ss_cold and 285 ns at ff_hot.
+timeout_ns is the one parameter that the testbench does not take at the corner. It keeps its default, 306 ns, the pump timer's time-out in ready_stop at tt (`signoff sim signoff/leira.toml ready_stop --corner tt` on commit d70a00a, timer as schematic), because no PUMP run in the converter's regulation comes near it and none of the testbench's figures depends on it. The same bench gives 347 ns at ss_cold and 285 ns at ff_hot.
 
 The testbench then runs the model and its own copy of the converter testbench, on the same stimulus, and prints the difference of their mean rails.
 
