@@ -70,7 +70,7 @@ plots: run
 
 # outside CI: every bench once at each crossing of the ranges, one run at a time
 # the model bench, the logic's own benches and the datasheet's benches without rows are left out
-CROSSING_BENCHES := comp_hyst comp_delay comp_offset comp_icmr comp_current powerdown seq_restart converter
+CROSSING_BENCHES := comp_hyst comp_delay comp_offset comp_icmr comp_current powerdown seq_restart ready_stop converter
 
 # and the longest burst at code 11, slow and hot, with VREF raised by 3 sigma of the 200-sample offset
 BURST_OFFSET := 7.47m
