@@ -49,18 +49,22 @@ cw_hold HOLD VSS 10f
 cw_ph1 PH1 VSS 10f
 cw_ph2 PH2 VSS 10f
 
-* gate wires run the length of the switch array
-cw_g1 G1 VSS 60f
-cw_g2 G2 VSS 60f
-cw_g3 G3 VSS 60f
-cw_g4 G4 VSS 60f
+* gate hops from the drivers' top edge to the stage's gate pins, at most 30 um of metal2 0.6 um wide
+* 16.9 aF/um2 of area and 37.8 aF/um of fringe on each edge, 2.6 fF, so 3 fF
+cw_g1 G1 VSS 3f
+cw_g2 G2 VSS 3f
+cw_g3 G3 VSS 3f
+cw_g4 G4 VSS 3f
 
-* power stage and flying capacitor
+* power stage and flying capacitor, whose extracted layouts hold their own straps and the bottom
+* plate's capacitance to substrate
 xstage VIN VSS VOUT CT CB G1 G2 G3 G4 power_stage
 xfly CT CB flying_cap
-cw_ct CT VSS 40f
-cw_cb CB VSS 40f
 
-* metal3 bottom plate of the mim array to substrate, 12.4 aF/um2 over 50000 um2
-cplate_cb CB VSS 0.62p
+* straps across the 5 um gap from the stage's buses to the array's port straps
+* cb: 5 um of metal3 6 um wide, 12.4 aF/um2 and 41.0 aF/um an edge, 0.8 fF, so 2 fF
+* ct: 5 um of metal3 10 um wide, then up to 40 um of metal4 10 um wide to the array's ct strap,
+* 8.4 aF/um2 and 36.7 aF/um an edge, 7.3 fF, so 8 fF
+cw_ct CT VSS 8f
+cw_cb CB VSS 2f
 .ends leira
