@@ -29,7 +29,7 @@ cw_g1 g1 0 3f
 cw_g2 g2 0 3f
 cw_g3 g3 0 3f
 cw_g4 g4 0 3f
-cw_ct ct 0 8f
+cw_ct ct 0 2f
 cw_cb cb 0 2f
 
 .save v(vin) v(vout) v(ct) v(cb) v(g1) v(g2) v(g3) v(g4) i(vmeter_ct) i(vmeter_cb)

@@ -61,10 +61,10 @@ cw_g4 G4 VSS 3f
 xstage VIN VSS VOUT CT CB G1 G2 G3 G4 power_stage
 xfly CT CB flying_cap
 
-* straps across the 5 um gap from the stage's buses to the array's port straps
-* cb: 5 um of metal3 6 um wide, 12.4 aF/um2 and 41.0 aF/um an edge, 0.8 fF, so 2 fF
-* ct: 5 um of metal3 10 um wide, then up to 40 um of metal4 10 um wide to the array's ct strap,
-* 8.4 aF/um2 and 36.7 aF/um an edge, 7.3 fF, so 8 fF
-cw_ct CT VSS 8f
+* straps across the 5 um gap from the stage's metal3 buses to the array's port straps, which run
+* the height of its left edge, 12.4 aF/um2 and 41.0 aF/um an edge
+* cb: 5 um of metal3 6 um wide, 0.8 fF, so 2 fF
+* ct: 5 um of metal3 10 um wide, then via3 up to the array's metal4 strap, 1.0 fF, so 2 fF
+cw_ct CT VSS 2f
 cw_cb CB VSS 2f
 .ends leira

@@ -24,7 +24,7 @@ set columns 11
 set rows 5
 
 # the generator joins the top plates of a column on metal4 and leaves each bottom plate on its
-# own, with a metal4 tab at its right edge; bridges below join the columns and the plates
+# own, with a metal4 tab at its right edge, so bridges join the columns and the plates
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 1 ny 1 \
     bconnect 0 tconnect 1]
 lassign [extent $unit metal3] unit_x1 unit_y1 unit_x2 unit_y2
@@ -72,11 +72,13 @@ for {set row 0} {$row < $rows - 1} {incr row} {
     rect metal4 $first_x [expr {$y - 0.3}] $last_x [expr {$y + 0.3}]
 }
 
-# port straps on the left edge, toward the stage: cb on metal3 into the bottom plates' margin
-# over the lower rows, ct on metal4 onto the first column's top plate
+# port straps the height of the left edge, toward the stage, so that the stage's buses meet them
+# at any height: cb on metal3 into the bottom plates' margin, ct on metal4 over it and onto the
+# first column's top plates
+set top [expr {$origin_y + $plate_y2}]
 set middle_y [expr {$origin_y + ($cap_y1 + $cap_y2) / 2.0}]
-rect metal3 0 $bottom [expr {$left + 0.1}] [expr {$middle_y - 20.0}]
-rect metal4 0 [expr {$middle_y - 10.0}] [expr {$origin_x + $cap_x1 + 10.0}] [expr {$middle_y + 10.0}]
+rect metal3 0 $bottom [expr {$left + 0.1}] $top
+rect metal4 0 $bottom [expr {$origin_x + $cap_x1 + 10.0}] $top
 pin CB metal3 0.2 [expr {$middle_y - 40.0}]
 pin CT metal4 0.2 $middle_y
 

@@ -32,7 +32,7 @@ proc ring {tap contact x1 y1 x2 y2} {
     strip $tap $contact $x2 [expr {$y1 - 0.25}] $x2 [expr {$y2 + 0.25}]
 }
 
-# switches: name type w per finger, l, nf, net of the even strips (metal4 riser), net of the odd
+# switches: name, type, w per finger, l, nf, net of the even strips (metal4 riser), net of the odd
 # strips (metal2 riser), gate
 set switches {
     {xs1 pfet_01v8 9 0.18 30 VIN CT G1}
@@ -67,7 +67,6 @@ set inner_gap 1.0
 set outer_gap 2.5
 
 set outer_x [list 1.5]
-set x [expr {1.5 + 1.0 + $box_left}]
 set place [dict create]
 set inner [dict create]
 foreach entry $switches {
@@ -243,12 +242,11 @@ foreach pair [list [list $x_a $x_b] [list $x_b $x_c] [list $x_c $x_d]] {
     lassign $pair left right
     ring nsubdiff nsubdiffcont $left $outer_y1 $right $outer_y2
 }
-foreach name {xs2 xs3 xs4} net {VOUT VSS VSS} {
+foreach name {xs2 xs3 xs4} {
     set left [dict get $inner $name left]
     set right [dict get $inner $name right]
     set bottom [dict get $inner $name bottom]
     ring psubdiff psubdiffcont $left $bottom $right $inner_top
-    dict set inner $name net $net
 }
 
 # ring taps: a metal2 riser from the top bar of each ring to its bus, beside the device risers

@@ -68,35 +68,35 @@ The VOUT bus is sized for S3's whole current, in case the level above joins VOUT
 
 ## flying_cap
 
-The 55 units of cap_mim_m3_1 (30 x 30 um) form one array of 11 columns and 5 rows, 367.5 um by 158 um. The generator joins the top plates of a column on metal4 and leaves each bottom plate apart with a metal4 tab at its right edge. Metal3 bridges across every gap join the bottom plates, and a metal4 line along each gap between rows joins the columns through the generator's stubs, clear of the tabs. CB is a metal3 strap on the left edge over the lower rows, and CT a metal4 strap onto the first column's top plate.
+The 55 units of cap_mim_m3_1 (30 x 30 um) form one array of 11 columns and 5 rows, 367.5 um by 158 um. The generator joins the top plates of a column on metal4 and leaves each bottom plate apart with a metal4 tab at its right edge. Metal3 bridges across every gap join the bottom plates, and a metal4 line along each gap between rows joins the columns through the generator's stubs, clear of the tabs. CB is a metal3 strap the height of the left edge, joined to the bottom plates' margins, and CT a metal4 strap over it and onto the first column's top plates, so that the stage's buses meet them at any height.
 
-Magic extracts the bottom plate's capacitance to substrate, 0.769 pF (metal3 area and fringe), where the top level used to estimate 0.62 pF, and 51.5 fF from CT to substrate. It also extracts 4.57 pF from CT to CB beside the 55 MIM devices. This is the metal4-over-metal3 overlap (84 aF/um² in the technology file) counted under every top plate, although the MIM top plate lies between the two metals at CT's potential. The extracted array therefore holds about 104.6 pF where the silicon holds 100 pF, which raises the converter's ripple a little (see Results).
+Magic extracts the bottom plate's capacitance to substrate, 0.775 pF (metal3 area and fringe), where the top level used to estimate 0.62 pF, and 52.0 fF from CT to substrate. It also extracts 4.64 pF from CT to CB beside the 55 MIM devices. This is the metal4-over-metal3 overlap (84 aF/um² in the technology file) counted under every top plate, although the MIM top plate lies between the two metals at CT's potential. The extracted array therefore holds about 104.6 pF where the silicon holds 100 pF, which raises the converter's ripple a little (see Results).
 
 ## Floorplan
 
 The macro places the cells as follows:
 
 - The drivers lie directly under power_stage, their last stages along their top edge with G1 to G4 from left to right, under the stage's gate pins.
-- The flying capacitor stands to the right of the stage, 5 um away, with its bottom edge level with the drivers' bottom edge. The stage's CB and CT buses run straight across the gap into the array's port straps.
+- The flying capacitor stands to the right of the stage, 5 um away, with its bottom edge level with the drivers' bottom edge. The stage's CB bus runs straight across the gap into the array's CB strap, and its CT bus crosses the gap and steps up by via3 onto the array's CT strap.
 - The VIN, VOUT and VSS straps of the macro run along the top edge of the stage, over the stage's metal4 risers.
 - The 3:2 ratio of a later release adds a second array above the first and its switches above the power straps, reaching the second array the same way. The left edge of the array and the space above the stage are kept free for them.
 
-The top level's wire loads in cells/leira.spice follow from these positions. The gate wires are now hops of at most 30 um of metal2 from the drivers' pins to the stage's, 3 fF each instead of 60 fF, since the stage's own gate rails are extracted (11 to 22 fF a gate). CT and CB are the straps across the gap, 8 fF and 2 fF instead of 40 fF each, because the buses within the stage and the array are extracted. The bottom plate's estimated 0.62 pF is removed. Each comment there gives the length, width, layer and the kit's area and fringe capacitance.
+The top level's wire loads in cells/leira.spice follow from these positions. The gate wires are now hops of at most 30 um of metal2 from the drivers' pins to the stage's, 3 fF each instead of 60 fF, since the stage's own gate rails are extracted (11 to 22 fF a gate). CT and CB are the straps across the gap, 2 fF each instead of 40 fF, because the buses within the stage and the array are extracted. The bottom plate's estimated 0.62 pF is removed. Each comment there gives the length, width, layer and the kit's area and fringe capacitance.
 
 ## Results
 
-Both cells pass DRC (the kit's KLayout deck and Magic's full rules) and LVS. The stage extracts 657 fF of wiring and the array 5392 fF (mostly the 4.57 pF above), in `signoff run` of the power configuration with drivers from its schematic.
+Both cells pass DRC (the kit's KLayout deck and Magic's full rules) and LVS. The stage extracts 657 fF of wiring and the array 5464 fF (mostly the 4.64 pF above), in `signoff run` of the power configuration with drivers from its schematic.
 
 The switches bench (benches/switches.sp) holds the drivers, the stage and the array alone. PH1 and PH2 come from bench sources at 50 MHz with 0.7 ns of dead time each way through kit buffers on their own supply, VIN through 0.5 ohm with 1 nF at the pin, and VOUT is held at 0.70 V through a meter. From 460 ns on, each switch's voltage is divided by its current halfway through its own phase, between its gate's crossings of 0.5 V. Taken at 960 ns instead, the figures at ss_cold were the same to five digits, so the stage has settled.
 
 | Corner | Netlist | r_s1 | r_s2 | r_s3 | r_s4 | r_max_ohm |
 |---|---|---|---|---|---|---|
 | tt | extracted | 14.66 | 11.55 | 8.49 | 8.65 | 14.66 |
-| tt | schematic | 14.62 | 11.50 | 8.46 | 8.63 | 14.62 |
-| ss_cold | extracted | 18.57 | 18.57 | 19.17 | 13.00 | 19.17 |
+| tt | schematic | 14.62 | 11.49 | 8.46 | 8.63 | 14.62 |
+| ss_cold | extracted | 18.57 | 18.57 | 19.18 | 13.00 | 19.18 |
 | ss_cold | schematic | 18.52 | 18.31 | 18.75 | 12.86 | 18.75 |
 | ff_hot | extracted | 12.72 | 10.29 | 7.15 | 7.81 | 12.72 |
-| ff_hot | schematic | 12.69 | 10.27 | 7.14 | 7.80 | 12.69 |
+| ff_hot | schematic | 12.68 | 10.27 | 7.14 | 7.80 | 12.68 |
 
 Resistances in ohm against the row's 25 ohm. "Extracted" is power_stage and flying_cap from their layouts with the drivers from their schematic, since the drivers' layout is not drawn yet. "Schematic" is `signoff sim signoff/power.toml switches --corner X --schematic`. The extracted figures are up to 2% higher, mostly from the larger extracted flying capacitance and the stage's CT and CB capacitance.
 
@@ -104,15 +104,29 @@ The converter at tt (`signoff sim signoff/leira.toml converter --corner tt`, com
 
 | Figure | Stage and array from schematics | Stage and array extracted |
 |---|---|---|
-| Efficiency at 1.8 V and 1 mA (%) | 65.37 | 65.77 |
+| Efficiency at 1.8 V and 1 mA (%) | 65.37 | 65.78 |
 | Ripple at 1 mA, code 01 (mV) | 36.86 | 40.09 |
-| Mean rail (V) | 0.7009 | 0.7018 |
-| Lowest rail in regulation (V) | 0.6805 | 0.6803 |
+| Mean rail (V) | 0.7009 | 0.7019 |
+| Lowest rail in regulation (V) | 0.6805 | 0.6804 |
 | Worst switch gate voltage in regulation (V) | 1.800 | 1.800 |
 | Worst switch gate voltage in wake-up (V) | 1.849 | 1.845 |
 | Highest CT and lowest CB (V) | 1.806, -0.554 | 1.805, -0.557 |
 | Peak VIN pin current, wake-up and regulation (mA) | 38.1, 16.3 | 38.2, 17.0 |
 | Wake-up to 0.680 V (us) | 0.854 | 0.844 |
-| Run time (wall clock) | 244 s | 314 s |
+| Run time (wall clock, s) | 244 | 314 and 372 |
 
-The schematic column equals the README's Results from CI at tt. Efficiency rises by 0.4 points, as the gate wiring that the drivers charge falls from 60 fF to 14 to 25 fF a gate. Ripple rises by 3.2 mV. If the ripple scales with the flying capacitance, the 4.6% that the extraction adds accounts for 1.7 mV of it. The run takes 29% longer, since the extracted stage holds 84 single-finger transistors where the schematic holds four. Both runs shared the machine with other work of this branch (layout checks and the switches bench), so their times are approximate.
+The schematic column equals the README's Results from CI at tt. Efficiency rises by 0.4 points, as the gate wiring that the drivers charge falls from 60 fF to 14 to 25 fF a gate. Ripple rises by 3.2 mV. If the ripple scales with the flying capacitance, the 4.6% that the extraction adds accounts for 1.7 mV of it. The run takes 30 to 50% longer, since the extracted stage holds 84 single-finger transistors where the schematic holds four. Every run shared the machine with other work of this branch (layout checks and the switches bench) and with other simulations on the machine, so the times are approximate. The two extracted runs differ only in the array's port straps and a 6 fF wire load on CT, and gave the same figures within 0.01 mV and 0.02 points.
+
+At the other corners the extracted power path gives, against the README's CI figures:
+
+| Figure | ss_cold, schematic | ss_cold, extracted | ff_hot, schematic | ff_hot, extracted |
+|---|---|---|---|---|
+| Efficiency at 1.8 V and 1 mA (%) | 66.6 | 66.98 | 64.3 | 64.64 |
+| Ripple at 1 mA, code 01 (mV) | 37.0 | 38.00 | 50.1 | 51.99 |
+| Ripple at 1.8 V (mV) | 42.1 | 43.49 | 48.9 | 49.08 |
+| Lowest rail in regulation (V) | 0.6792 | 0.6795 | 0.6807 | 0.6810 |
+| Worst switch gate voltage in regulation (V) | 1.658 | 1.658 | 1.980 | 1.980 |
+| Worst switch gate voltage in wake-up (V) | 1.663 | 1.659 | 2.036 | 2.031 |
+| Run time (wall clock, s) | 302 | 447 | not recorded | 294 |
+
+The ss_cold and ff_hot runs used the array before its port straps reached the height of its left edge. At ff_hot the ripple stretch row at 1.8 V keeps 0.9 mV of its 50 mV, and the gate-voltage row stays at VIN itself (1.9797 V against 1.98 V).
