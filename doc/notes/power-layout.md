@@ -39,7 +39,7 @@ The cell is 67.3 um wide and 51.7 um tall (3475 um²).
 
 Extraction is capacitance only, so no wire resistance is simulated, and the figures below are computed by hand from the drawn widths and cut counts. Sheet and cut resistances are those of the kit's Magic technology file for sky130A, extraction section, style ngspice (metal1 and metal2 0.125 ohm/sq, metal3 and metal4 0.047 ohm/sq, mcon 9.3 ohm, via1 4.5 ohm, via2 and via3 3.41 ohm, licon 185 ohm on n+ and 585 ohm on p+ diffusion, each cut). The cuts were counted in the GDS: S1 has 26 licon, 25 mcon and 12 via1 on each strip, S2 and S4 23, 22 and 11, S3 22, 21 and 10.
 
-A strip or strap that takes its current evenly along its length and delivers it at one end counts one third of its end-to-end resistance, and a metal1 strip that takes current along its whole length and leaves through vias over one half counts w/12 of its resistance per um. Each bus counts from the middle of its switch to the port at the right edge, and each metal4 riser from the middle of the lower half of its device to the top edge.
+A strip or strap that takes its current evenly along its length and delivers it at one end counts one third of its end-to-end resistance, and a metal1 strip of length w that takes current along its whole length and gives it to vias over one half counts w/12 times its resistance per um. Each bus counts from the middle of its switch to the port at the right edge, and each metal4 riser from the middle of the lower half of its device to the top edge.
 
 | Switch | Diffusion contacts | mcon and vias | Metal | Wiring beyond the contacts | 10% of the channel at ss_cold |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ A strip or strap that takes its current evenly along its length and delivers it 
 | S3 | 1.35 | 0.22 | 0.48 | 0.69 | 1.92 |
 | S4 | 2.01 | 0.31 | 0.50 | 0.81 | 1.30 |
 
-All figures are in ohm. The channel resistances are the extracted switches bench at ss_cold below. The wiring from the first metal up meets the 10% budget of every switch. The diffusion contacts alone take 11 to 22% of the channel, and the kit's transistor models do not hold them either. Their number is set by the finger width and count of the schematic and by the generator's single column of contacts a strip, so no routing can lower them. With the contacts added, S1 has 3.6 ohm of series resistance and would read about 22 ohm at ss_cold against the row's 25 ohm. The technology file's high-resistance variant raises the wiring beyond the contacts to 1.07, 1.68, 1.15 and 1.43 ohm (S4 then over its 1.30 ohm), but its room-temperature values overstate the metal at -40 C.
+All figures are in ohm. The channel resistances are the extracted switches bench at ss_cold below. The wiring beyond the diffusion contacts meets the 10% budget of every switch. The diffusion contacts alone take 11 to 22% of the channel, and the kit's transistor models leave them out too. Their number is set by the finger width and count of the schematic and by the generator's single column of contacts a strip, so no routing can lower them. With the contacts added, S1 has 3.6 ohm of series resistance and would read about 22 ohm at ss_cold against the row's 25 ohm. The technology file's high-resistance variant raises the wiring beyond the contacts to 1.07, 1.68, 1.15 and 1.43 ohm, which puts S4 over its 1.30 ohm.
 
 ### Strap current density
 
@@ -98,7 +98,7 @@ The switches bench (benches/switches.sp) holds the drivers, the stage and the ar
 | ff_hot | extracted | 12.72 | 10.29 | 7.15 | 7.81 | 12.72 |
 | ff_hot | schematic | 12.68 | 10.27 | 7.14 | 7.80 | 12.68 |
 
-Resistances in ohm against the row's 25 ohm. "Extracted" is power_stage and flying_cap from their layouts with the drivers from their schematic, since the drivers' layout is not drawn yet. "Schematic" is `signoff sim signoff/power.toml switches --corner X --schematic`. The extracted figures are up to 2% higher, mostly from the larger extracted flying capacitance and the stage's CT and CB capacitance.
+Resistances in ohm against the row's 25 ohm. "Extracted" is power_stage and flying_cap from their layouts with the drivers from their schematic, since the drivers' layout is not drawn yet. "Schematic" is `signoff sim signoff/power.toml switches --corner X --schematic`. The extracted figures are up to 2% higher.
 
 The converter at tt (`signoff sim signoff/leira.toml converter --corner tt`, comparator and hyst_mirror extracted in both runs):
 
@@ -115,7 +115,7 @@ The converter at tt (`signoff sim signoff/leira.toml converter --corner tt`, com
 | Wake-up to 0.680 V (us) | 0.854 | 0.844 |
 | Run time (wall clock, s) | 244 | 314 and 372 |
 
-The schematic column equals the README's Results from CI at tt. Efficiency rises by 0.4 points, as the gate wiring that the drivers charge falls from 60 fF to 14 to 25 fF a gate. Ripple rises by 3.2 mV. If the ripple scales with the flying capacitance, the 4.6% that the extraction adds accounts for 1.7 mV of it. The run takes 30 to 50% longer, since the extracted stage holds 84 single-finger transistors where the schematic holds four. Every run shared the machine with other work of this branch (layout checks and the switches bench) and with other simulations on the machine, so the times are approximate. The two extracted runs differ only in the array's port straps and a 6 fF wire load on CT, and gave the same figures within 0.01 mV and 0.02 points.
+The schematic column equals the README's Results from CI at tt. Efficiency rises by 0.4 points. The drivers now charge 14 to 25 fF of gate wiring a gate in place of 60 fF, about 0.3 pC less a cycle at 1.8 V, against the 2.75 pC a cycle that the model records give at tt for the clock gate, non-overlap and drivers. Ripple rises by 3.2 mV. If the ripple scales with the flying capacitance, the 4.6% that the extraction adds accounts for 1.7 mV of it. The run takes 30 to 50% longer, since the extracted stage holds 84 single-finger transistors where the schematic holds four. Every run shared the machine with other work of this branch (layout checks and the switches bench) and with other simulations on the machine, so the times are approximate. The two extracted runs differ only in the array's port straps and a 6 fF wire load on CT, and gave the same figures within 0.01 mV and 0.02 points.
 
 At the other corners the extracted power path gives, against the README's CI figures:
 
