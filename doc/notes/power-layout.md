@@ -79,7 +79,7 @@ The macro places the cells as follows:
 - The drivers lie directly under power_stage, their last stages along their top edge with G1 to G4 from left to right, under the stage's gate pins.
 - The flying capacitor stands to the right of the stage, 5 um away, with its bottom edge level with the drivers' bottom edge. The stage's CB bus runs straight across the gap into the array's CB strap, and its CT bus crosses the gap and steps up by via3 onto the array's CT strap.
 - The VIN, VOUT and VSS straps of the macro run along the top edge of the stage, over the stage's metal4 risers.
-- The 3:2 ratio of a later release adds a second array above the first and its switches above the power straps, reaching the second array the same way. The left edge of the array and the space above the stage are kept free for them.
+- The 3:2 ratio of a later release adds a second array above the first, and its switches above the stage's power straps, reaching the second array the same way. The space above the array and above those straps is kept free for them.
 
 The top level's wire loads in cells/leira.spice follow from these positions. The gate wires are now hops of at most 30 um of metal2 from the drivers' pins to the stage's, 3 fF each instead of 60 fF, since the stage's own gate rails are extracted (11 to 22 fF a gate). CT and CB are the straps across the gap, 2 fF each instead of 40 fF, because the buses within the stage and the array are extracted. The bottom plate's estimated 0.62 pF is removed. Each comment there gives the length, width, layer and the kit's area and fringe capacitance.
 
