@@ -38,9 +38,9 @@ def test_delay_stimulus_crosses_each_trip_once_upper_first():
         assert len(up) == 1 and len(down) == 1 and up[0] < down[0]
 
 
-def test_bottom_plate_read_from_top_netlist():
+def test_cb_wire_read_from_top_netlist():
     lines = bench.top_capacitors({"cb"}).splitlines()
-    assert "cplate_cb cb 0 0.62p" in lines
+    assert "cw_cb cb 0 2f" in lines
     assert all(" cb " in line for line in lines)
 
 

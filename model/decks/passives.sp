@@ -9,14 +9,17 @@ vmeter_fly bottom 0 0
 xfly top bottom flying_cap
 
 * power stage off (g1 at vin, the rest at vss), cb ramped from vss to the reference and back
+* a copy of the array has its top plate driven with cb from its own source, so the meter sees only its bottom plate
 vsupply vin 0 {vdd}
 vrail vout 0 0.7
 vct ct 0 {vdd}
 vcb cb_source 0 pwl(0 0 10n 0 20n 0.7 40n 0.7)
 vmeter_cb cb_source cb 0
 xstage vin 0 vout ct cb vin 0 0 0 power_stage
+vfollow plate 0 pwl(0 0 10n 0 20n 0.7 40n 0.7)
+xfly_load plate cb flying_cap
 
-* wire loads and bottom plate on cb, as in the top level
+* wire loads on cb, as in the top level
 @WIRES@
 
 .save v(top) v(cb) i(vmeter_fly) i(vmeter_cb)
