@@ -10,15 +10,42 @@
 
 * g1, three stages, so g1 is low while ph1 is high
 * 2, 9 and 38 units, taper 4.5 into about 370 fF
-* the first nfet is 0.55 um long to delay only the falling edge, so s1 turns on after s3 and the input current rises with s1's gate
-xg1an g1_1 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xg1ap g1_1 PH1 VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* the first nfet is 0.25 um long to delay only the falling edge, so s1 turns on after s3
+* a longer one let g3 settle at vin before s1 opened, and the surge through s3 then lifted g3 30 mV over vin
+* with s1 opening while g3 is still 0.15 V below vin, that lift only completes g3's rise
+xg1an g1_1 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg1ap g1_1 PH1 VIN VIN sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.9744 as=0.9744 pd=7.16 ps=7.16
 xg1bn g1_2 g1_1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
 xg1bp g1_2 g1_1 VIN VIN sky130_fd_pr__pfet_01v8 w=7.56 l=0.18 ad=2.1924 as=2.1924 pd=15.7 ps=15.7
 xg1cn G1 g1_2 VSS VSS sky130_fd_pr__nfet_01v8 w=15.96 l=0.15 ad=4.6284 as=4.6284 pd=32.5 ps=32.5
-xg1cp G1 g1_2 VIN VIN sky130_fd_pr__pfet_01v8 w=31.92 l=0.18 nf=4 ad=9.2568 as=9.2568 pd=66.16 ps=66.16
+xg1cp G1 g1_2p VIN VIN sky130_fd_pr__pfet_01v8 w=31.92 l=0.18 nf=4 ad=9.2568 as=9.2568 pd=66.16 ps=66.16
 * lift, so the last stage's edge can't kick g1 below vss while s1 still has vin across its gate
 xg1lift VIN g1_1 G1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* g1 window, from ph2 falling until about 2.7 ns later
+* the last switch of the parallel phase to open leaves ct and cb floating and pulls them about 50 mV below vss
+* at wake-up ct starts at vss, so s1 would see vin and that dip across its gate and drain
+* in the window the big pull-up is off, a keeper holds g1 and a small stack pulls it 30 to 60 mV below vin
+* ph2_late is ph2 with its falling edge delayed by a 4 um nfet into a 2x2 um gate capacitor
+* the window must close within the series phase, because g1 rises only through the keeper while it is open
+xg1latep ph2_late g4_1 VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg1laten ph2_late g4_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg1latec VSS ph2_late VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* g1_free is low in the window
+xg1freean g1_free ph2_late g1_fstack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg1freebn g1_fstack g4_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg1freeap g1_free ph2_late VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg1freebp g1_free g4_1 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the big pull-up's gate, a nand of g1_1 and g1_free, its stack twice the width of the g1_2 stage
+* its window pfet is small, so the edge that turns the pull-up off kicks g1 up no more than the stack pulls it down
+xg1pan g1_2p g1_1 g1_pstack VSS sky130_fd_pr__nfet_01v8 w=7.56 l=0.15 ad=2.1924 as=2.1924 pd=15.7 ps=15.7
+xg1pbn g1_pstack g1_free VSS VSS sky130_fd_pr__nfet_01v8 w=7.56 l=0.15 ad=2.1924 as=2.1924 pd=15.7 ps=15.7
+xg1pap g1_2p g1_1 VIN VIN sky130_fd_pr__pfet_01v8 w=7.56 l=0.18 ad=2.1924 as=2.1924 pd=15.7 ps=15.7
+xg1pbp g1_2p g1_free VIN VIN sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* keeper and hold, the hold's g4_1 device on the vss side so that g4_1's edge can't couple into g1
+xg1keep G1 g1_2 VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xg1holda G1 ph2_late g1_hold VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg1holdb g1_hold g4_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * g2, four stages, two more than g4, so s2 turns on after s4 has pulled ct down
 * 1, 2, 4.5 and 16 units into about 180 fF, the first nfet 0.55 um long to delay only the rising edge
@@ -32,6 +59,9 @@ xg2dn G2 g2_3 VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 
 xg2dp G2 g2_3 VIN VIN sky130_fd_pr__pfet_01v8 w=13.44 l=0.18 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
 * lift against the kick of the last stage
 xg2lift VIN g2_2 G2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* drop, the mirror of the lift, so the falling edge can't kick g2 above vin while vout is still near vss
+* it conducts only between g2_2 falling and g2 passing a pfet threshold
+xg2drop G2 g2_2 VSS VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * holds g2 30 to 40 mV up from the end of the series phase until s3 is off, because s1's turn-off charge lifts ct 13 mV over vin at ff_hot
 * the stack conducts only while g1_1 is high and g3 is still high, so it draws nothing at rest or in power-down
 xg2holda VIN G3 g2_hold VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -56,11 +86,24 @@ xg4an g4_1 PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654
 xg4ap g4_1 PH2 VIN VIN sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xg4bn g4_2 g4_1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xg4bp g4_2 g4_1 VIN VIN sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xg4down G4 g4_1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xg4up VIN g4_2 G4 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+
+* g4 falls only once g2 is sensed low, so s2 opens while s4 still holds cb
+* with vout near vss at wake-up s2 opens last on g2's own edge, three stages after g4's, and left ct floating
+* the sense inverter's wide nfet sets its trip near 0.75 V, and the pull-down stack is 8 um a device for a 0.25 ns fall
+xg2sensen g2_low G2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xg2sensep g2_low G2 VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xg4down G4 g4_1 g4_down VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xg4lock g4_down g2_low VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 cw_g1_1 g1_1 VSS 2f
 cw_g1_2 g1_2 VSS 4f
+cw_g1_2p g1_2p VSS 3f
+cw_g1_pstack g1_pstack VSS 0.5f
+cw_g1_free g1_free VSS 1f
+cw_g1_fstack g1_fstack VSS 0.5f
+cw_g1_hold g1_hold VSS 0.5f
+cw_ph2_late ph2_late VSS 1f
 cw_g2_1 g2_1 VSS 1f
 cw_g2_2 g2_2 VSS 1f
 cw_g2_3 g2_3 VSS 2f
@@ -70,5 +113,7 @@ cw_g3_2 g3_2 VSS 1f
 cw_g3_3 g3_3 VSS 2f
 cw_g4_1 g4_1 VSS 3f
 cw_g4_2 g4_2 VSS 3f
+cw_g4_down g4_down VSS 1f
+cw_g2_low g2_low VSS 2f
 
 .ends drivers

@@ -39,4 +39,4 @@ At ff_hot the worst switch in regulation is S1 while on, with VIN itself (1.9798
 
 ## Wake-up
 
-At ff_hot the wake-up figures stay above 1.98 V (2.036 V on S1, 2.007 V on S3, 2.004 V on S2), in the first clock cycles while the rail is still at 0 V. S4 turns off before S2 there, so S2's turn-off charge pulls the floating CT and CB about 56 mV below VSS, and the first edges of G1 and G2 kick 20 to 30 mV above VIN. Neither case occurs once CT has left VSS. No row holds the wake-up figures.
+At ff_hot the wake-up figures stay above 1.98 V (2.036 V on S1, 2.007 V on S3, 2.004 V on S2), in the first clock cycles while the rail is still at 0 V. S4 turns off before S2 there, so S2's turn-off charge pulls the floating CT and CB about 56 mV below VSS, and the first edges of G1 and G2 kick 20 to 30 mV above VIN. Neither case occurs once CT has left VSS. Row switch_stress_wake now holds the wake-up figures, and the note on switch order and gate levels at wake-up describes how they were brought to 1.98 V.

@@ -1,0 +1,52 @@
+# Switch order and gate levels at wake-up
+
+At wake-up the rail starts at VSS, so S2 and S3 have their sources at 0 V and the full VIN from gate to source while they are on, and CT sits at VSS through the parallel phase while S1 holds VIN on its gate. At ff_hot the bench's VIN is 1.9797 V, 0.3 mV under the 1.98 V limit of row switch_stress_wake. Any CT or CB below VSS while S1 is off, or any gate kicked above VIN while the rail is low, then breaks the row. Before this fix the first cycles after CLKEN gave 2.036 V on S1, 2.007 V on S3 and 2.004 V on S2 (`signoff sim signoff/leira.toml converter --corner ff_hot`, schematic drivers with the extracted comparator and hyst_mirror).
+
+## Causes
+
+Four separate effects added up, each found in the waveforms of the first parallel and series phases.
+
+1. G4 falls one stage after PH2 and G2 four stages after it. With VOUT near 0 V, S2 turns off only when G2 is nearly at VSS, so S4 opened first and S2's turn-off charge pulled the floating CT and CB 56 mV below VSS.
+2. With the order mended, S4 is the last switch of the parallel phase to open, and its own channel charge and gate overlap still pull CT and CB about 50 mV below VSS. The last switch to open always leaves the pair floating, so this dip can't be removed by order alone. A slower G4 fall halves it, but then S4 is still on when S3 turns on.
+3. The last stage of G2 kicks G2 about 20 mV above VIN through its gate-drain overlap as its input rises, before G2 falls.
+4. G3 settled at VIN before S1 turned on. The first series surge then lifted CB by 0.27 V within 0.15 ns, and S3's channel coupled that into G3, 30 to 35 mV above VIN, which its pull-up pfet could not return in time.
+
+## Fix
+
+- G4's pull-down is a stack of two 8 um nfets, the lower one gated by g2_low from a sense inverter on G2 (trip near 0.75 V). G4 therefore falls only once G2 is low, and S2 opens while S4 still holds CB. The rising edges are unchanged.
+- A 2 um pfet from G2 to VSS gated by g2_2, the mirror of the existing lift, pulls G2 down a little as the last stage's input starts to move, so the kick no longer reaches above VIN.
+- For about 2.7 ns after PH2 falls, G1's big pull-up is off (its gate is now a nand of g1_1 and a window signal), a 1.68 um keeper holds G1, and a stack of two 0.84 um nfets pulls it 30 to 60 mV below VIN, so S1 stays off but the dip of item 2 no longer appears across it. The window comes from a copy of PH2 whose falling edge is delayed by a 4 um long nfet into a 2x2 um gate capacitor. It closes well inside the series phase (2.7 ns at ff_hot, 3.0 ns at ss_cold), which it must, because G1 can rise only through the keeper while the window is open.
+- The first nfet of the G1 chain went from 0.55 to 0.25 um, so S1 turns on while G3 is still about 0.15 V below VIN. The surge then completes G3's rise instead of lifting it past VIN.
+
+Power-down is unaffected in kind, because every added path conducts only during an edge or inside the window, which needs PH2 to have fallen within the last 3 ns. The powerdown bench gives 0.274 uA at ff_hot, against 0.264 uA before (`signoff sim signoff/leira.toml powerdown --corner ff_hot`, schematic).
+
+## Order of the switches
+
+A switch is counted on when its gate passes 0.35 V above its source (VIN less 0.45 V for S1), and the margin is the least over every edge of a converter run. At ff_hot S2 used to open 114 ps after S4, and now opens 199 ps before it.
+
+| Order | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| S2 off before S4 off (ps) | -166 | 210 | -260 | 270 | -114 | 199 |
+| S4 on before S2 on (ps) | 140 | 96 | 161 | 111 | 127 | 90 |
+| S3 on before S1 on (ps) | 222 | 112 | 201 | 109 | 219 | 111 |
+| S1 off before S3 off (ps) | 112 | 158 | 102 | 162 | 116 | 150 |
+| S4 off before S3 on (ps) | 750 | 379 | 1158 | 634 | 544 | 237 |
+
+The margins come from the converter runs below.
+
+## Results
+
+Every figure comes from `signoff sim signoff/leira.toml converter --corner CORNER` with the schematic drivers, power stage and flying capacitor and the extracted comparator and hyst_mirror, before and after this fix. Stress figures are at the corner's own supply (tt 1.8 V, ss_cold 1.62 V, ff_hot 1.98 V), efficiency at 1.8 V.
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| stress_wake_v (V) | 1.849 | 1.800 | 1.663 | 1.620 | 2.036 | 1.980 |
+| s3_vgs_wake_v (V) | 1.810 | 1.787 | 1.612 | 1.610 | 2.007 | 1.973 |
+| stress_reg_v (V) | 1.800 | 1.800 | 1.658 | 1.657 | 1.980 | 1.980 |
+| efficiency_pct at 1.8 V | 65.37 | 64.86 | 66.64 | 66.20 | 64.29 | 63.70 |
+| ripple_mv | 36.9 | 37.1 | 37.0 | 37.5 | 50.1 | 49.7 |
+| vout_min_v (V) | 0.6805 | 0.6806 | 0.6792 | 0.6791 | 0.6807 | 0.6808 |
+| wake_us | 0.854 | 0.854 | 0.925 | 0.924 | 0.834 | 0.834 |
+| pulses_max | 1 | 1 | 3 | 3 | 1 | 1 |
+
+At ff_hot the wake-up figure is now 1.979999 V, set by S2 with VIN itself from gate to source while the rail is at 0 V, so like switch_stress it has no margin beyond the drop in the bench supply. The window costs about 0.5 points of efficiency at every corner, almost all of it in the hold stack's current against the keeper and the big pull-up while it turns off. A 1 us scratch run with the interlock alone left 2.030 V on S1, and one with the hold stack at 0.6 um left 1.990 V, because G1 was not yet low enough when the dip began.
