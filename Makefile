@@ -32,7 +32,7 @@ build/flow/sequencer_gates.spice: rtl/sequencer.sv flow/config.mk flow/constrain
 	python3 flow/gates_spice.py build/flow/sequencer/sequencer_cells.v $(KIT_HD_SPICE) $@
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := comparator hyst_mirror
+LAYOUT_CELLS := comparator hyst_mirror drivers
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
@@ -46,6 +46,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 layout-plots: layout
 	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/comparator.gds doc/img/comparator_layout.png --width 800
 	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/hyst_mirror.gds doc/img/hyst_mirror_layout.png
+	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/drivers.gds doc/img/drivers_layout.png
 
 run: setup rtl flow layout
 	signoff sim $(CONFIG) converter --corner tt

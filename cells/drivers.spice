@@ -96,24 +96,4 @@ xg2sensep g2_low G2 VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0
 xg4down G4 g4_1 g4_down VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xg4lock g4_down g2_low VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-cw_g1_1 g1_1 VSS 2f
-cw_g1_2 g1_2 VSS 4f
-cw_g1_2p g1_2p VSS 3f
-cw_g1_pstack g1_pstack VSS 0.5f
-cw_g1_free g1_free VSS 1f
-cw_g1_fstack g1_fstack VSS 0.5f
-cw_g1_hold g1_hold VSS 0.5f
-cw_ph2_late ph2_late VSS 1f
-cw_g2_1 g2_1 VSS 1f
-cw_g2_2 g2_2 VSS 1f
-cw_g2_3 g2_3 VSS 2f
-cw_g2_hold g2_hold VSS 0.5f
-cw_g3_1 g3_1 VSS 1f
-cw_g3_2 g3_2 VSS 1f
-cw_g3_3 g3_3 VSS 2f
-cw_g4_1 g4_1 VSS 3f
-cw_g4_2 g4_2 VSS 3f
-cw_g4_down g4_down VSS 1f
-cw_g2_low g2_low VSS 2f
-
 .ends drivers

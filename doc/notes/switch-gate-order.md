@@ -50,3 +50,20 @@ Every figure comes from `signoff sim signoff/leira.toml converter --corner CORNE
 | pulses_max | 1 | 1 | 3 | 3 | 1 | 1 |
 
 At ff_hot the wake-up figure is now 1.979999 V, set by S2 with VIN itself from gate to source while the rail is at 0 V, so like switch_stress it has no margin beyond the drop in the bench supply. The window costs about 0.5 points of efficiency at every corner, almost all of it in the hold stack's current against the keeper and the big pull-up while it turns off. A 1 us scratch run with the interlock alone left 2.030 V on S1, and one with the hold stack at 0.6 um left 1.990 V, because G1 was not yet low enough when the dip began.
+
+## With the drawn drivers
+
+The drawn drivers (see the drivers section of the note on layout) put 6 to 27 fF of wire on each inner net, where the schematic estimated 0.5 to 4 fF, and that moves every edge. The figures below come from `signoff sim signoff/leira.toml converter --corner CORNER` with the drivers' extracted netlist and everything else as in the results above.
+
+| Figure | tt schematic | tt drawn | ff_hot schematic | ff_hot drawn |
+|---|---|---|---|---|
+| stress_wake_v (V) | 1.800 | 1.804 | 1.980 | 1.984 |
+| s3_vgs_wake_v (V) | 1.787 | 1.787 | 1.973 | 1.981 |
+| stress_reg_v (V) | 1.800 | 1.800 | 1.980 | 1.980 |
+| efficiency_pct at 1.8 V | 64.86 | 63.83 | 63.70 | 62.69 |
+| ripple_mv | 37.1 | 36.8 | 49.7 | 49.7 |
+| vout_min_v (V) | 0.6806 | 0.6803 | 0.6808 | 0.6805 |
+| wake_us | 0.854 | 0.854 | 0.834 | 0.834 |
+| S3 off before S4 on (ps) | 388 | 0 | 258 | -49 |
+
+G2 now rises 4 mV over VIN as its last stage's input moves, because g2_2 (14.6 fF) falls later against g2_3, and the drop pfet acts too late. S1 turns on later behind the slower g1_1 (20.6 fF), so G3 has settled when the surge comes and is lifted 3 mV over VIN. G3 also falls later at the end of the series phase, behind the 0.55 um nfet that now discharges 11.7 fF on g3_2, so S3 is still turning off when S4 turns on. That overlap passes current from the rail to VSS through S3 and S4. Together with the charge of the added wire, the drawn drivers cost about one point of efficiency. The stage delays must be set again against the extracted loads, or the inner wiring shortened.
