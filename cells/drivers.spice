@@ -10,10 +10,10 @@
 
 * g1, three stages, so g1 is low while ph1 is high
 * 2, 9 and 38 units, taper 4.5 into about 370 fF
-* the first nfet is 0.25 um long to delay only the falling edge, so s1 turns on after s3
+* the first nfet is 0.2 um long to delay only the falling edge, so s1 turns on after s3
 * a longer one let g3 settle at vin before s1 opened, and the surge through s3 then lifted g3 30 mV over vin
 * with s1 opening while g3 is still 0.15 V below vin, that lift only completes g3's rise
-xg1an g1_1 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg1an g1_1 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xg1ap g1_1 PH1 VIN VIN sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.9744 as=0.9744 pd=7.16 ps=7.16
 xg1bn g1_2 g1_1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
 xg1bp g1_2 g1_1 VIN VIN sky130_fd_pr__pfet_01v8 w=7.56 l=0.18 ad=2.1924 as=2.1924 pd=15.7 ps=15.7
@@ -22,30 +22,33 @@ xg1cp G1 g1_2p VIN VIN sky130_fd_pr__pfet_01v8 w=31.92 l=0.18 nf=4 ad=9.2568 as=
 * lift, so the last stage's edge can't kick g1 below vss while s1 still has vin across its gate
 xg1lift VIN g1_1 G1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* g1 window, from ph2 falling until about 2.7 ns later
+* g1 window, from ph2 falling until 3 to 5 ns later
 * the last switch of the parallel phase to open leaves ct and cb floating and pulls them about 50 mV below vss
 * at wake-up ct starts at vss, so s1 would see vin and that dip across its gate and drain
 * in the window the big pull-up is off, a keeper holds g1 and a small stack pulls it 30 to 60 mV below vin
-* ph2_late is ph2 with its falling edge delayed by a 4 um nfet into a 2x2 um gate capacitor
+* ph2_late is ph2 with its falling edge delayed by a 4 um nfet into a 2x1 um gate capacitor and its wire
 * the window must close within the series phase, because g1 rises only through the keeper while it is open
-xg1latep ph2_late g4_1 VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xg1laten ph2_late g4_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xg1latec VSS ph2_late VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the window takes its own inverse of ph2, because g4_1 run across the strip kicked g2 4 mV over vin
+xg1ph2n g1_ph2b PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg1ph2p g1_ph2b PH2 VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xg1latep ph2_late g1_ph2b VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg1laten ph2_late g1_ph2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg1latec VSS ph2_late VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * g1_free is low in the window
 xg1freean g1_free ph2_late g1_fstack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xg1freebn g1_fstack g4_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg1freebn g1_fstack g1_ph2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xg1freeap g1_free ph2_late VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xg1freebp g1_free g4_1 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg1freebp g1_free g1_ph2b VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * the big pull-up's gate, a nand of g1_1 and g1_free, its stack twice the width of the g1_2 stage
 * its window pfet is small, so the edge that turns the pull-up off kicks g1 up no more than the stack pulls it down
 xg1pan g1_2p g1_1 g1_pstack VSS sky130_fd_pr__nfet_01v8 w=7.56 l=0.15 ad=2.1924 as=2.1924 pd=15.7 ps=15.7
 xg1pbn g1_pstack g1_free VSS VSS sky130_fd_pr__nfet_01v8 w=7.56 l=0.15 ad=2.1924 as=2.1924 pd=15.7 ps=15.7
 xg1pap g1_2p g1_1 VIN VIN sky130_fd_pr__pfet_01v8 w=7.56 l=0.18 ad=2.1924 as=2.1924 pd=15.7 ps=15.7
 xg1pbp g1_2p g1_free VIN VIN sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* keeper and hold, the hold's g4_1 device on the vss side so that g4_1's edge can't couple into g1
+* keeper and hold, the hold's g1_ph2b device on the vss side so that its edge can't couple into g1
 xg1keep G1 g1_2 VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xg1holda G1 ph2_late g1_hold VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xg1holdb g1_hold g4_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg1holdb g1_hold g1_ph2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * g2, four stages, two more than g4, so s2 turns on after s4 has pulled ct down
 * 1, 2, 4.5 and 16 units into about 180 fF, the first nfet 0.55 um long to delay only the rising edge
@@ -68,10 +71,11 @@ xg2holda VIN G3 g2_hold VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xg2holdb g2_hold g1_1 G2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * g3, four stages, one more than g1, so s3 turns off after s1
-* 1, 2, 5 and 22 units into about 240 fF, the second nfet 0.55 um long to delay only the falling edge
+* 1, 2, 5 and 22 units into about 240 fF, the second nfet 0.25 um long to delay only the falling edge
+* with the drawn wire on g3_2 a 0.55 um nfet left s3 turning off as s4 turned on
 xg3an g3_1 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xg3ap g3_1 PH1 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xg3bn g3_2 g3_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg3bn g3_2 g3_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xg3bp g3_2 g3_1 VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xg3cn g3_3 g3_2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xg3cp g3_3 g3_2 VIN VIN sky130_fd_pr__pfet_01v8 w=4.2 l=0.18 ad=1.218 as=1.218 pd=8.98 ps=8.98

@@ -35,23 +35,24 @@ proc device_cell {type w l flip} {
 # wide devices are split into fingers of 6.72 to 9.24 um, which LVS merges
 set chains {
     {
-        {PH1 {xg1an nfet_01v8 0.42 0.25 {g1_1 VSS}} {xg1ap pfet_01v8 3.36 0.18 {g1_1 VIN}}}
+        {PH2 {xg1ph2n nfet_01v8 0.84 0.15 {g1_ph2b VSS}} {xg1ph2p pfet_01v8 1.68 0.18 {g1_ph2b VIN}}}
+        {g1_ph2b {xg1laten nfet_01v8 0.42 4 {ph2_late VSS}} {xg1latep pfet_01v8 0.42 0.18 {ph2_late VIN}}}
+        {ph2_late {xg1latec nfet_01v8 2 1 {VSS VSS}} {xg1freeap pfet_01v8 0.84 0.18 {g1_free VIN}}}
+        {ph2_late {xg1freean nfet_01v8 0.84 0.15 {g1_free g1_fstack}} -}
+        {g1_ph2b {xg1freebn nfet_01v8 0.84 0.15 {g1_fstack VSS}} {xg1freebp pfet_01v8 0.84 0.18 {g1_free VIN}}}
+        {PH1 {xg1an nfet_01v8 0.42 0.2 {g1_1 VSS}} {xg1ap pfet_01v8 3.36 0.18 {g1_1 VIN}}}
         {g1_1 {xg1bn nfet_01v8 3.78 0.15 {g1_2 VSS}} {xg1bp pfet_01v8 7.56 0.18 {g1_2 VIN}}}
         {g1_1 {xg1pan nfet_01v8 7.56 0.15 {g1_pstack g1_2p}} {xg1pap pfet_01v8 7.56 0.18 {VIN g1_2p}}}
         {g1_free {xg1pbn nfet_01v8 7.56 0.15 {VSS g1_pstack}} {xg1pbp pfet_01v8 1.26 0.18 {VIN g1_2p}}}
         {g1_1 {xg1lift nfet_01v8 4 0.15 {VIN G1}} -}
-        {g1_2 {xg1cn0 nfet_01v8 7.98 0.15 {VSS G1}} {xg1keep pfet_01v8 1.68 0.18 {VIN G1}}}
-        {g1_2 {xg1cn1 nfet_01v8 7.98 0.15 {G1 VSS}} -}
+        {g1_ph2b {xg1holdb nfet_01v8 0.84 0.15 {VSS g1_hold}} -}
+        {ph2_late {xg1holda nfet_01v8 0.84 0.15 {g1_hold G1}} -}
+        {g1_2 {xg1cn0 nfet_01v8 7.98 0.15 {G1 VSS}} {xg1keep pfet_01v8 1.68 0.18 {G1 VIN}}}
+        {g1_2 {xg1cn1 nfet_01v8 7.98 0.15 {VSS G1}} -}
         {g1_2p - {xg1cp0 pfet_01v8 7.98 0.18 {VIN G1}}}
         {g1_2p - {xg1cp1 pfet_01v8 7.98 0.18 {G1 VIN}}}
         {g1_2p - {xg1cp2 pfet_01v8 7.98 0.18 {VIN G1}}}
         {g1_2p - {xg1cp3 pfet_01v8 7.98 0.18 {G1 VIN}}}
-        {ph2_late {xg1holda nfet_01v8 0.84 0.15 {G1 g1_hold}} -}
-        {g4_1 {xg1holdb nfet_01v8 0.84 0.15 {g1_hold VSS}} {xg1latep pfet_01v8 0.42 0.18 {ph2_late VIN}}}
-        {g4_1 {xg1laten nfet_01v8 0.42 4 {ph2_late VSS}} -}
-        {ph2_late {xg1latec nfet_01v8 2 2 {VSS VSS}} {xg1freeap pfet_01v8 0.84 0.18 {g1_free VIN}}}
-        {ph2_late {xg1freean nfet_01v8 0.84 0.15 {g1_free g1_fstack}} -}
-        {g4_1 {xg1freebn nfet_01v8 0.84 0.15 {g1_fstack VSS}} {xg1freebp pfet_01v8 0.84 0.18 {g1_free VIN}}}
     }
     {
         {PH2 {xg2an nfet_01v8 0.42 0.55 {g2_1 VSS}} {xg2ap pfet_01v8 0.84 0.18 {g2_1 VIN}}}
@@ -62,10 +63,11 @@ set chains {
         {g1_1 {xg2holdb nfet_01v8 0.84 0.15 {g2_hold G2}} -}
         {g2_3 {xg2dn nfet_01v8 6.72 0.15 {VSS G2}} {xg2dp0 pfet_01v8 6.72 0.18 {VIN G2}}}
         {g2_3 - {xg2dp1 pfet_01v8 6.72 0.18 {G2 VIN}}}
+        {G2 {xg2sensen nfet_01v8 1.68 0.15 {g2_low VSS}} {xg2sensep pfet_01v8 1.68 0.18 {g2_low VIN}}}
     }
     {
         {PH1 {xg3an nfet_01v8 0.42 0.15 {g3_1 VSS}} {xg3ap pfet_01v8 0.84 0.18 {g3_1 VIN}}}
-        {g3_1 {xg3bn nfet_01v8 0.42 0.55 {g3_2 VSS}} {xg3bp pfet_01v8 1.68 0.18 {g3_2 VIN}}}
+        {g3_1 {xg3bn nfet_01v8 0.42 0.25 {g3_2 VSS}} {xg3bp pfet_01v8 1.68 0.18 {g3_2 VIN}}}
         {g3_2 {xg3cn nfet_01v8 2.1 0.15 {g3_3 VSS}} {xg3cp pfet_01v8 4.2 0.18 {g3_3 VIN}}}
         {g3_3 {xg3dn nfet_01v8 9.24 0.15 {VSS G3}} {xg3dp0 pfet_01v8 9.24 0.18 {VIN G3}}}
         {g3_3 - {xg3dp1 pfet_01v8 9.24 0.18 {G3 VIN}}}
@@ -73,7 +75,6 @@ set chains {
     {
         {PH2 {xg4an nfet_01v8 1.26 0.15 {g4_1 VSS}} {xg4ap pfet_01v8 2.52 0.18 {g4_1 VIN}}}
         {g4_1 {xg4bn nfet_01v8 1.26 0.15 {g4_2 VSS}} {xg4bp pfet_01v8 2.52 0.18 {g4_2 VIN}}}
-        {G2 {xg2sensen nfet_01v8 1.68 0.15 {g2_low VSS}} {xg2sensep pfet_01v8 1.68 0.18 {g2_low VIN}}}
         {g2_low {xg4lock nfet_01v8 8 0.15 {VSS g4_down}} -}
         {g4_1 {xg4down nfet_01v8 8 0.15 {g4_down G4}} -}
         {g4_2 {xg4up0 nfet_01v8_lvt 8 0.15 {VIN G4}} -}
@@ -244,7 +245,7 @@ proc stack {channel halves bottom} {
     return [expr {$y - 0.2}]
 }
 
-set narrow {PH1 PH2 g1_1 g1_2 g1_2p g1_pstack g1_free g1_fstack g1_hold ph2_late g2_1 g2_2 g2_3 g2_hold g2_low g3_1 g3_2 g3_3 g4_1 g4_2 g4_down VSS G2 G3}
+set narrow {PH1 PH2 g1_1 g1_2 g1_2p g1_pstack g1_free g1_fstack g1_hold ph2_late g1_ph2b g2_1 g2_2 g2_3 g2_hold g2_low g3_1 g3_2 g3_3 g4_1 g4_2 g4_down VSS G2 G3}
 set bottom_halves [pack bottom [concat $narrow VIN $outputs]]
 set middle_halves [pack middle $narrow]
 set top_halves [pack top [concat $outputs $narrow]]

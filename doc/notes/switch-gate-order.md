@@ -53,17 +53,24 @@ At ff_hot the wake-up figure is now 1.979999 V, set by S2 with VIN itself from g
 
 ## With the drawn drivers
 
-The drawn drivers (see the drivers section of the note on layout) put 6 to 27 fF of wire on each inner net, where the schematic estimated 0.5 to 4 fF, and that moves every edge. The figures below come from `signoff sim signoff/leira.toml converter --corner CORNER` with the drivers' extracted netlist and everything else as in the results above.
+The drawn drivers (see the drivers section of the note on layout) put 2 to 20 fF of wire on each inner net, where the schematic estimated 0.5 to 4 fF, and that moves every edge. In the first drawn version G2 rose 4 mV over VIN at the end of the parallel phase, through 2.8 fF of wire between it and g4_1, which then ran across the strip to G1's window logic. S1 turned on later behind the slower g1_1, so G3 had settled when the surge came and was lifted to 1.983 V. G3 also fell later behind the 0.55 um nfet that now discharged 11.7 fF on g3_2, so S3 was still turning off as S4 turned on.
 
-| Figure | tt schematic | tt drawn | ff_hot schematic | ff_hot drawn |
-|---|---|---|---|---|
-| stress_wake_v (V) | 1.800 | 1.804 | 1.980 | 1.984 |
-| s3_vgs_wake_v (V) | 1.787 | 1.787 | 1.973 | 1.981 |
-| stress_reg_v (V) | 1.800 | 1.800 | 1.980 | 1.980 |
-| efficiency_pct at 1.8 V | 64.86 | 63.83 | 63.70 | 62.69 |
-| ripple_mv | 37.1 | 36.8 | 49.7 | 49.7 |
-| vout_min_v (V) | 0.6806 | 0.6803 | 0.6808 | 0.6805 |
-| wake_us | 0.854 | 0.854 | 0.834 | 0.834 |
-| S3 off before S4 on (ps) | 388 | 0 | 258 | -49 |
+The stage delays were then set again against the extracted loads. The window logic has its own inverter on PH2, and the sense inverter stands beside G2's last stage, so neither g4_1 nor G2 crosses the strip. The first nfet of the G1 chain is 0.2 um long and the slow nfet of the G3 chain 0.25 um. The window's gate capacitor is 2x1 um, because the wire on ph2_late had stretched the window to 7.0 ns at ss_cold, too close to the end of the series phase. It now lasts 3.7 ns at ff_hot and 5.3 ns at ss_cold.
 
-G2 now rises 4 mV over VIN as its last stage's input moves, because g2_2 (14.6 fF) falls later against g2_3, and the drop pfet acts too late. S1 turns on later behind the slower g1_1 (20.6 fF), so G3 has settled when the surge comes and is lifted 3 mV over VIN. G3 also falls later at the end of the series phase, behind the 0.55 um nfet that now discharges 11.7 fF on g3_2, so S3 is still turning off when S4 turns on. That overlap passes current from the rail to VSS through S3 and S4. Together with the charge of the added wire, the drawn drivers cost about one point of efficiency. The stage delays must be set again against the extracted loads, or the inner wiring shortened.
+The figures below come from `signoff sim signoff/leira.toml converter --corner CORNER` with the drivers' extracted netlist and everything else as in the results above, for the first drawn version (drawn 1) and the present one (drawn 2).
+
+| Figure | tt schematic | tt drawn 1 | tt drawn 2 | ff_hot schematic | ff_hot drawn 1 | ff_hot drawn 2 |
+|---|---|---|---|---|---|---|
+| stress_wake_v (V) | 1.8001 | 1.8037 | 1.8006 | 1.9800 | 1.9839 | 1.9801 |
+| s3_vgs_wake_v (V) | 1.787 | 1.787 | 1.785 | 1.973 | 1.981 | 1.968 |
+| stress_reg_v (V) | 1.800 | 1.800 | 1.800 | 1.980 | 1.980 | 1.980 |
+| efficiency_pct at 1.8 V | 64.86 | 63.83 | 63.83 | 63.70 | 62.69 | 62.74 |
+| ripple_mv | 37.1 | 36.8 | 36.9 | 49.7 | 49.7 | 49.6 |
+| vout_min_v (V) | 0.6806 | 0.6803 | 0.6802 | 0.6808 | 0.6805 | 0.6806 |
+| wake_us | 0.854 | 0.854 | 0.854 | 0.834 | 0.834 | 0.834 |
+| S3 off before S4 on (ps) | 388 | 0 | 201 | 258 | -49 | 132 |
+| S3 on before S1 on (ps) | 112 | 123 | 88 | 111 | 142 | 103 |
+
+At ss_cold the present drawn drivers give 1.620 V in wake-up, 1.658 V in regulation, 65.14% at 1.8 V against 66.20% on the schematic, 36.8 mV of ripple, 0.6789 V at the lowest and 0.927 us to wake up. S3 now turns on only 36 ps before S1 there, the least of the three corners. The powerdown bench gives 0.276 uA at ff_hot with the drawn drivers.
+
+The wake-up figure at ff_hot is 1.98012 V, 0.12 mV over the row. It comes from S1 at the start of the window, where G1 rises 0.15 mV over VIN as the window's PH2 inverter switches and CT sits 0.06 mV below VSS, and from S2 with G2 at VIN while CT is 0.16 mV below VSS a few tens of picoseconds later. With VIN at 1.97987 V, these couplings of a fraction of a femtofarad decide the row. The drawn drivers cost about one point of efficiency against the schematic, which fits the charge of the added wire on the switching inner nets, about 1 pJ a cycle at 1.8 V. A more compact drawing, with the NMOS and PMOS rows close enough that an inverter's output needs no trunk across the whole strip, is the way to win it back.
