@@ -13,12 +13,14 @@ Four separate effects added up, each found in the waveforms of the first paralle
 
 ## Fix
 
+The sizes below are those of the schematic version. The drawn version changed some of them, as its own section describes.
+
 - G4's pull-down is a stack of two 8 um nfets, the lower one gated by g2_low from a sense inverter on G2 (trip near 0.75 V). G4 therefore falls only once G2 is low, and S2 opens while S4 still holds CB. The rising edges are unchanged.
 - A 2 um pfet from G2 to VSS gated by g2_2, the mirror of the existing lift, pulls G2 down a little as the last stage's input starts to move, so the kick no longer reaches above VIN.
 - For about 2.7 ns after PH2 falls, G1's big pull-up is off (its gate is now a nand of g1_1 and a window signal), a 1.68 um keeper holds G1, and a stack of two 0.84 um nfets pulls it 30 to 60 mV below VIN, so S1 stays off but the dip of item 2 no longer appears across it. The window comes from a copy of PH2 whose falling edge is delayed by a 4 um long nfet into a 2x2 um gate capacitor. It closes well inside the series phase (2.7 ns at ff_hot, 3.0 ns at ss_cold), which it must, because G1 can rise only through the keeper while the window is open.
 - The first nfet of the G1 chain went from 0.55 to 0.25 um, so S1 turns on while G3 is still about 0.15 V below VIN. The surge then completes G3's rise instead of lifting it past VIN.
 
-Power-down is unaffected in kind, because every added path conducts only during an edge or inside the window, which needs PH2 to have fallen within the last 3 ns. The powerdown bench gives 0.274 uA at ff_hot, against 0.264 uA before (`signoff sim signoff/leira.toml powerdown --corner ff_hot`, schematic).
+Power-down is unaffected in kind, because every added path conducts only during an edge or inside the window, which needs PH2 to have fallen a few nanoseconds before. The powerdown bench gives 0.274 uA at ff_hot, against 0.264 uA before (`signoff sim signoff/leira.toml powerdown --corner ff_hot`, schematic).
 
 ## Order of the switches
 
