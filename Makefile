@@ -83,10 +83,12 @@ crossings: setup rtl flow layout burst-margin
 	python3 -m sweeps.crossings_table build/crossings doc/crossings.rst sweeps/crossings.toml \
 	  --benches $(subst $(space),$(comma),$(CROSSING_BENCHES)) --burst build/crossings/burst.log
 
+# the burst run alone rewrites only its own section of the page
 burst-margin: setup rtl flow layout
 	sweeps/logged.sh build/crossings/burst.log \
 	  signoff sim $(CONFIG) converter --corner ss_cold --at temp=105 --at hyst1=1 --at vref_offset=$(BURST_OFFSET) \
 	    --samples 0 -j 2 --out build/crossings/runs/burst
+	python3 -m sweeps.crossings_table --update-burst doc/crossings.rst build/crossings/burst.log
 
 # outside CI: 200 seeded mismatch samples of the offset bench, two at a time
 mismatch: setup layout

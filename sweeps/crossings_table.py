@@ -360,6 +360,15 @@ def burst_section(path):
     ]
 
 
+def with_burst(text, path):
+    """The page text with its section on READY's drop margin written anew from the run at path."""
+    section = burst_section(path)
+    kept = text.split(f"\n{section[0]}\n{section[1]}\n")[0].rstrip("\n")
+    if not kept.startswith("Corner crossings"):
+        raise TableError("the page to update is not a crossings page")
+    return kept + "\n\n" + "\n".join(section).rstrip("\n") + "\n"
+
+
 def page(folder, config, root, chosen=None, burst=None):
     specs, benches = config_specs(config, root)
     left_out = []
@@ -426,7 +435,28 @@ def page(folder, config, root, chosen=None, burst=None):
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
+def update(argv):
+    """Rewrites only the section on READY's drop margin of an existing page."""
+    if len(argv) != 2:
+        print("usage: python3 -m sweeps.crossings_table --update-burst PAGE LOG", file=sys.stderr)
+        return 2
+    output, log = argv
+    try:
+        if not os.path.isfile(output):
+            raise TableError(f"{output}: no such page")
+        with open(output) as handle:
+            text = with_burst(handle.read(), log)
+    except TableError as error:
+        print(f"crossings_table: {error}", file=sys.stderr)
+        return 1
+    with open(output, "w") as handle:
+        handle.write(text)
+    return 0
+
+
 def main(argv):
+    if argv[:1] == ["--update-burst"]:
+        return update(argv[1:])
     chosen = None
     burst = None
     while len(argv) >= 2 and argv[-2] in ("--benches", "--burst"):

@@ -358,3 +358,36 @@ def test_main_appends_burst_section(project, tmp_path, monkeypatch):
     assert crossings_table.main([logs, output, "scratch.toml", "--benches", "alpha", "--burst", burst]) == 0
     text = open(output).read()
     assert text.index("alpha\n-----") < text.index("READY's drop margin")
+
+
+def test_update_burst_replaces_only_its_section(tmp_path):
+    page = os.path.join(str(tmp_path), "crossings.rst")
+    with open(page, "w") as handle:
+        handle.write("Corner crossings\n================\n\nalpha\n-----\n\ntable\n\n"
+                     "READY's drop margin\n-------------------\n\nold text\n")
+    burst = write_burst(str(tmp_path))
+    assert crossings_table.main(["--update-burst", page, burst]) == 0
+    text = open(page).read()
+    assert "old text" not in text and "alpha\n-----\n\ntable\n" in text
+    assert text.count("READY's drop margin") == 1 and "68.4 ns" in text
+    assert crossings_table.main(["--update-burst", page, burst]) == 0
+    assert open(page).read() == text
+
+
+def test_update_burst_appends_when_absent(tmp_path):
+    page = os.path.join(str(tmp_path), "crossings.rst")
+    with open(page, "w") as handle:
+        handle.write("Corner crossings\n================\n\nalpha\n")
+    assert crossings_table.main(["--update-burst", page, write_burst(str(tmp_path))]) == 0
+    assert open(page).read().index("alpha") < open(page).read().index("READY's drop margin")
+
+
+def test_update_burst_refuses_other_pages_and_missing_files(tmp_path):
+    page = os.path.join(str(tmp_path), "other.rst")
+    with open(page, "w") as handle:
+        handle.write("Datasheet\n=========\n")
+    burst = write_burst(str(tmp_path))
+    assert crossings_table.main(["--update-burst", page, burst]) == 1
+    assert open(page).read() == "Datasheet\n=========\n"
+    assert crossings_table.main(["--update-burst", os.path.join(str(tmp_path), "none.rst"), burst]) == 1
+    assert crossings_table.main(["--update-burst", page]) == 2
