@@ -4,7 +4,7 @@ Leira, a 2:1 switched-capacitor step-down converter
 
 Leira is a hard macro that makes a 0.70 V retention and idle rail at up to 1 mA from a 1.62 to 1.98 V input. A series-parallel power stage with a 100 pF MIM flying capacitor halves the input, and a two-stage comparator gates the 50 MHz clock of the stage under lower-bound hysteretic control. The stage pumps one clock cycle at a time while the rail is below its lower trip, VREF less half the hysteresis, and rests in its parallel phase otherwise. The hysteresis is set to 4, 8, 12 or 16 mV by a 2-bit code, through the tail current of a small cross-fed pair inside the comparator. A wake-up sequencer releases the bias, waits for it to settle, ungates the clock and raises READY once the rail has reached its upper trip. READY then serves as a power-good, and falls if the stage pumps for longer than any regulation burst.
 
-Every figure on this page names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted" means the comparator and hyst_mirror simulated from their drawn layouts (Magic, capacitance only), with every other block from its schematic with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low).
+Every figure on this page names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted" means the drawn blocks simulated from their layouts (Magic, capacitance only), with every other block from its schematic with estimated wire loads. The comparator and hyst_mirror are drawn in every run on this page, and power_stage, flying_cap and drivers in the runs of commit @CI@ and later, which the figure's run names. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low).
 
 The electrical characteristics table comes from the CI run of commit e3c6ebf (`bash .ci/run` on a clean clone), the final design. Unless another figure names its run, it comes from `make datasheet-runs` at commit 9fbed97, on 2026-12-25, whose cells are those of e3c6ebf. Only the flow's gate netlist of the sequencer differs, so the power-down figures come from the CI run and the crossings. That run held comp_hyst, comp_overdrive, comp_noise and comp_loop at each corner with `signoff sim signoff/leira.toml BENCH --corner C --out build/datasheet/BENCH_C`, and then the other benches of the characteristics in one `signoff sim signoff/leira.toml comp_delay comp_icmr comp_current powerdown seq_restart converter -j 1 --out build/datasheet/characteristics`. The target now runs logic_power as well, but the logic figures below come from separate runs of that bench. `make datasheet-plots` draws the curves from those runs.
 
@@ -76,7 +76,7 @@ Ports
    * - READY
      - output
      - VIN-level CMOS
-     - Power-good, low in power-down. Rises once the rail has passed its upper trip after the wake-up count, falls when PUMP stays high for eight sequencer clock periods, and rises again once PUMP is next seen low
+     - Power-good, low in power-down. Rises once the rail has passed its upper trip after the wake-up count, falls when PUMP stays high for eight sequencer clock periods (or for the pump timer's time-out of about 300 ns with the clock stopped), and rises again once PUMP is next seen low
 
 Operating conditions
 ====================
@@ -171,7 +171,18 @@ EN falling clears the sequencer at once and returns the macro to power-down. The
      - 41
      - 56 †
 
-READY is a power-good. While it is high, the sequencer counts its clock edges for as long as PUMP stays high, and a low PUMP clears the count. READY falls on the eighth edge, after about 160 ns of unbroken pumping, and rises again once PUMP is next seen low with CLKEN high. The longest regulation burst in any converter run is 4 cycles (ss, 1.62 V, 105 C, in the crossings below), so a rail in regulation does not reach the count.
+READY is a power-good. While it is high, the sequencer counts its clock edges for as long as PUMP stays high, and a low PUMP clears the count. READY falls on the eighth edge, after about 160 ns of unbroken pumping, and rises again once PUMP is next seen low with CLKEN high. The longest regulation bursts come at code 11 with a slow, hot comparator at the lowest supply. With VREF also raised by three times the offset sigma, the longest burst holds PUMP high for @BURSTNS@ ns, @BURSTMARGIN@ ns short of the drop (doc/crossings.rst, READY's drop margin, `make burst-margin`, extracted), so a rail in regulation does not reach the count.
+
+The count needs the clock. If CLK stops while the rail is up, the stage stops pumping, the comparator raises PUMP and a pump timer in the logic clears READY without a clock. The timer (ready_timer) ramps a 115 fF MIM capacitor down with one hyst_mirror unit while PUMP is high and resets it within a few nanoseconds of PUMP falling, so its time-out, @TIMEOUTS@ ns over the corners, stays above the count, which remains the normal drop.
+
+.. list-table:: READY with the clock stopped, from `signoff sim signoff/leira.toml ready_stop --corner C` in the CI run of commit @CI@, schematic logic and timer with the extracted hyst_mirror
+   :header-rows: 1
+
+   * - Corner
+     - Time-out from PUMP rising (ns)
+     - READY falling after the last CLK edge (ns)
+     - Limit (ns)
+@READYROWS@
 
 Regulation
 ----------
