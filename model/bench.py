@@ -246,19 +246,17 @@ def block_parameters(folder, includes, vdd):
     return parameters
 
 
-def main():
+def setup():
     folder, header, netlist, vdd = environment()
     (folder / ".spiceinit").write_text(SPICEINIT)
     write_stdcells(folder / "stdcells.spice")
     includes = {"HEADER": header, "NETLIST": netlist, "STDCELLS": folder / "stdcells.spice"}
+    return folder, header, netlist, vdd, includes
 
-    transistors = start(folder, "converter", converter_deck(
-        folder, [f".include {header}", f".include {netlist}", f".include {folder / 'stdcells.spice'}"]))
-    try:
-        parameters = block_parameters(folder, includes, vdd)
-    except BaseException:
-        transistors[1].kill()
-        raise
+
+def model_from_blocks(folder, includes, vdd):
+    """The block runs, the parameter file and the model's run, as (parameters, model figures)."""
+    parameters = block_parameters(folder, includes, vdd)
     # the supply goes to the model with the extracted parameters, and to the file for the records
     with open(folder / "model_parameters.txt", "w") as handle:
         for name, value in {"vin": vdd, **parameters}.items():
@@ -266,7 +264,19 @@ def main():
 
     compile_model(folder / "model.vvp")
     model_data = run_model(folder, folder / "model.vvp", {"vin": vdd, **parameters})
-    model_figures = regulation(model_data, "model")
+    return parameters, regulation(model_data, "model")
+
+
+def main():
+    folder, header, netlist, vdd, includes = setup()
+
+    transistors = start(folder, "converter", converter_deck(
+        folder, [f".include {header}", f".include {netlist}", f".include {folder / 'stdcells.spice'}"]))
+    try:
+        parameters, model_figures = model_from_blocks(folder, includes, vdd)
+    except BaseException:
+        transistors[1].kill()
+        raise
     finish(folder, transistors)
     transistor_figures = regulation(wave.read(str(folder / "converter.dat")), "transistor converter")
 
@@ -278,5 +288,15 @@ def main():
         wave.emit(name, value)
 
 
+def blocks():
+    """The model from its block runs alone, without the transistor converter to compare with."""
+    folder, _, _, vdd, includes = setup()
+    parameters, model_figures = model_from_blocks(folder, includes, vdd)
+    for name in ("vout_mean_v", "ripple_mv", "efficiency_pct", "vout_min_v", "wake_us", "pulses_max"):
+        wave.emit(f"model_{name}", model_figures[name])
+    for name, value in parameters.items():
+        wave.emit(name, value)
+
+
 if __name__ == "__main__":
-    sys.exit(wave.main({"run": main}))
+    sys.exit(wave.main({"run": main, "blocks": blocks}))
