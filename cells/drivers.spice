@@ -10,10 +10,10 @@
 
 * g1, three stages, so g1 is low while ph1 is high
 * 2, 9 and 38 units, taper 4.5 into about 370 fF
-* the first nfet is 0.2 um long to delay only the falling edge, so s1 turns on after s3
-* a longer one let g3 settle at vin before s1 opened, and the surge through s3 then lifted g3 30 mV over vin
+* s1 turns on after s3, behind the slow first stage, which is small against the wire on g1_1
+* a slower one let g3 settle at vin before s1 opened, and the surge through s3 then lifted g3 up to 30 mV over vin
 * with s1 opening while g3 is still 0.15 V below vin, that lift only completes g3's rise
-xg1an g1_1 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg1an g1_1 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xg1ap g1_1 PH1 VIN VIN sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.9744 as=0.9744 pd=7.16 ps=7.16
 xg1bn g1_2 g1_1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
 xg1bp g1_2 g1_1 VIN VIN sky130_fd_pr__pfet_01v8 w=7.56 l=0.18 ad=2.1924 as=2.1924 pd=15.7 ps=15.7
@@ -25,9 +25,10 @@ xg1lift VIN g1_1 G1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 * g1 window, from ph2 falling until 3 to 5 ns later
 * the last switch of the parallel phase to open leaves ct and cb floating and pulls them about 50 mV below vss
 * at wake-up ct starts at vss, so s1 would see vin and that dip across its gate and drain
-* in the window the big pull-up is off, a keeper holds g1 and a small stack pulls it 30 to 60 mV below vin
+* a stack pulls g1 down while the big pull-up turns off, and g1 then floats below vin with no keeper
+* the stack stops once the pull-up is off, so it fights the pull-up for about 1 ns a cycle rather than a keeper for the whole window
 * ph2_late is ph2 with its falling edge delayed by a 4 um nfet into a 2x1 um gate capacitor and its wire
-* the window must close within the series phase, because g1 rises only through the keeper while it is open
+* the window must close within the series phase, because g1 can't rise while it is open
 * the window takes its own inverse of ph2, because g4_1 run across the strip kicked g2 4 mV over vin
 xg1ph2n g1_ph2b PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xg1ph2p g1_ph2b PH2 VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -45,10 +46,19 @@ xg1pan g1_2p g1_1 g1_pstack VSS sky130_fd_pr__nfet_01v8 w=7.56 l=0.15 ad=2.1924 
 xg1pbn g1_pstack g1_free VSS VSS sky130_fd_pr__nfet_01v8 w=7.56 l=0.15 ad=2.1924 as=2.1924 pd=15.7 ps=15.7
 xg1pap g1_2p g1_1 VIN VIN sky130_fd_pr__pfet_01v8 w=7.56 l=0.18 ad=2.1924 as=2.1924 pd=15.7 ps=15.7
 xg1pbp g1_2p g1_free VIN VIN sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* keeper and hold, the hold's g1_ph2b device on the vss side so that its edge can't couple into g1
-xg1keep G1 g1_2 VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xg1holda G1 ph2_late g1_hold VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xg1holdb g1_hold g1_ph2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* g1_end, a nand of g1_2p and g1, ends the stack once the pull-up is off or g1 has been pulled low
+* the slow upper nfet makes it fall only after g1_2p is near vin
+xg1endan g1_end g1_2p g1_estack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg1endbn g1_estack G1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg1endap g1_end g1_2p VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg1endbp g1_end G1 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* stack, from ph2 falling until g1_end falls, so the pull-up's slow turn-off can't lift g1 over vin
+* the pfet on ph2 starts it one gate before g1_ph2b, so g1 leaves vin before g2's pre-drop and g4's edges pull ct down
+* ph2_late keeps it off once the window has closed, so it draws nothing with the clock stopped
+xg1holda G1 g1_end g1_hold VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xg1holdb g1_hold g1_ph2b g1_hold2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xg1holde g1_hold PH2 g1_hold2 VIN sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xg1holdc g1_hold2 ph2_late VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * g2, four stages, two more than g4, so s2 turns on after s4 has pulled ct down
 * 1, 2, 4.5 and 16 units into about 180 fF, the first nfet 0.55 um long to delay only the rising edge
@@ -62,6 +72,9 @@ xg2dn G2 g2_3 VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 
 xg2dp G2 g2_3 VIN VIN sky130_fd_pr__pfet_01v8 w=13.44 l=0.18 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
 * lift against the kick of the last stage
 xg2lift VIN g2_2 G2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pre-drop, from ph2 falling until g2 passes a pfet threshold, so g2 leaves vin before g4's edges and g1's stack pull ct down
+* those pull ct a fraction of a mV below vss through s4 and s1 while s2 still holds ct at vout
+xg2early G2 PH2 VSS VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * drop, the mirror of the lift, so the falling edge can't kick g2 above vin while vout is still near vss
 * it conducts only between g2_2 falling and g2 passing a pfet threshold
 xg2drop G2 g2_2 VSS VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
