@@ -55,10 +55,10 @@ xg1endbp g1_end G1 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.
 * stack, from ph2 falling until g1_end falls, so the pull-up's slow turn-off can't lift g1 over vin
 * the pfet on ph2 starts it one gate before g1_ph2b, so g1 leaves vin before g2's pre-drop and g4's edges pull ct down
 * ph2_late keeps it off once the window has closed, so it draws nothing with the clock stopped
-xg1holda G1 g1_end g1_hold VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xg1holdb g1_hold g1_ph2b g1_hold2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xg1holde g1_hold PH2 g1_hold2 VIN sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xg1holdc g1_hold2 ph2_late VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xg1holda G1 g1_end g1_hold VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg1holdb g1_hold g1_ph2b g1_hold2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg1holde g1_hold PH2 g1_hold2 VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg1holdc g1_hold2 ph2_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * g2, four stages, two more than g4, so s2 turns on after s4 has pulled ct down
 * 1, 2, 4.5 and 16 units into about 180 fF, the first nfet 0.55 um long to delay only the rising edge
@@ -74,7 +74,7 @@ xg2dp G2 g2_3 VIN VIN sky130_fd_pr__pfet_01v8 w=13.44 l=0.18 ad=3.8976 as=3.8976
 xg2lift VIN g2_2 G2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pre-drop, from ph2 falling until g2 passes a pfet threshold, so g2 leaves vin before g4's edges and g1's stack pull ct down
 * those pull ct a fraction of a mV below vss through s4 and s1 while s2 still holds ct at vout
-xg2early G2 PH2 VSS VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg2early G2 PH2 VSS VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * drop, the mirror of the lift, so the falling edge can't kick g2 above vin while vout is still near vss
 * it conducts only between g2_2 falling and g2 passing a pfet threshold
 xg2drop G2 g2_2 VSS VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -45,10 +45,10 @@ set chains {
         {g1_1 {xg1pan nfet_01v8 7.56 0.15 {g1_pstack g1_2p}} {xg1pap pfet_01v8 7.56 0.18 {VIN g1_2p}}}
         {g1_free {xg1pbn nfet_01v8 7.56 0.15 {VSS g1_pstack}} {xg1pbp pfet_01v8 1.26 0.18 {VIN g1_2p}}}
         {g1_1 {xg1lift nfet_01v8 4 0.15 {VIN G1}} -}
-        {ph2_late {xg1holdc nfet_01v8 1.26 0.15 {VSS g1_hold2}} -}
-        {g1_ph2b {xg1holdb nfet_01v8 1.26 0.15 {g1_hold2 g1_hold}} -}
-        {PH2 - {xg1holde pfet_01v8 1.26 0.18 {g1_hold2 g1_hold}}}
-        {g1_end {xg1holda nfet_01v8 1.26 0.15 {g1_hold G1}} -}
+        {ph2_late {xg1holdc nfet_01v8 0.84 0.15 {VSS g1_hold2}} -}
+        {g1_ph2b {xg1holdb nfet_01v8 0.84 0.15 {g1_hold2 g1_hold}} -}
+        {PH2 - {xg1holde pfet_01v8 0.84 0.18 {g1_hold2 g1_hold}}}
+        {g1_end {xg1holda nfet_01v8 0.84 0.15 {g1_hold G1}} -}
         {g1_2p {xg1endan nfet_01v8 0.84 0.3 {g1_end g1_estack}} {xg1endap pfet_01v8 0.84 0.18 {g1_end VIN}}}
         {G1 {xg1endbn nfet_01v8 0.84 0.15 {g1_estack VSS}} {xg1endbp pfet_01v8 0.84 0.18 {VIN g1_end}}}
         {g1_2 {xg1cn0 nfet_01v8 7.98 0.15 {G1 VSS}} -}
@@ -60,7 +60,7 @@ set chains {
     }
     {
         {PH2 {xg2an nfet_01v8 0.42 0.55 {g2_1 VSS}} {xg2ap pfet_01v8 0.84 0.18 {g2_1 VIN}}}
-        {PH2 - {xg2early pfet_01v8 0.84 0.18 {VSS G2}}}
+        {PH2 - {xg2early pfet_01v8 0.42 0.18 {VSS G2}}}
         {g2_1 {xg2bn nfet_01v8 0.84 0.15 {g2_2 VSS}} {xg2bp pfet_01v8 1.68 0.18 {g2_2 VIN}}}
         {g2_2 {xg2cn nfet_01v8 1.89 0.15 {g2_3 VSS}} {xg2cp pfet_01v8 3.78 0.18 {g2_3 VIN}}}
         {g2_2 {xg2lift nfet_01v8 2 0.15 {VIN G2}} {xg2drop pfet_01v8 2 0.18 {VSS G2}}}

@@ -52,18 +52,18 @@ Every net that spans more than one channel has a metal3 trunk at the median of i
 
 ## drivers
 
-The drivers are a strip 63.25 um wide and 45.25 um tall that is placed directly under the power stage, with the four chains side by side in the order of the switches above them.
+The drivers are a strip 70.09 um wide and 45.83 um tall that is placed directly under the power stage, with the four chains side by side in the order of the switches above them.
 
 | Chain | x range (um) | Output pin x (um) |
 |---|---|---|
-| G1, its window logic at the left | 1.40 to 29.79 | 24.21 |
-| G2, with the sense inverter on G2 | 31.79 to 43.74 | 41.93 |
-| G3 | 45.74 to 52.01 | 51.56 |
-| G4 | 54.01 to 61.85 | 61.45 |
+| G1, its window logic at the left | 1.40 to 35.27 | 29.69 |
+| G2, with the sense inverter on G2 | 37.27 to 50.58 | 48.77 |
+| G3 | 52.58 to 58.85 | 58.40 |
+| G4 | 60.85 to 68.69 | 68.29 |
 
 The x positions are measured from the cell's origin, its lower left corner. From the bottom up the strip holds the VSS rail with its p-tap, a channel of metal2 tracks for the NMOS drains, the NMOS row with its gate contacts on top, a p-tap strip, the gate channel, an n-tap strip, the PMOS row with its gate contacts at the bottom, a channel for the PMOS drains, and the VIN rail with its n-tap. The two inner tap strips carry local interconnect only, so the gate drops cross them on metal1, and they keep every diffusion within the kit's 15 um of a tap.
 
-Every device is drawn as single fingers. The wide ones are split into fingers of 6.72 to 9.24 um, which LVS merges. The NMOS and PMOS devices on one gate net share a column, so their gate drops meet in one straight metal1 line and one via on the net's track. A source on its row's own rail drops straight onto the rail on metal1. Every other diffusion and gate reaches a metal2 track, nets whose spans leave room share a track, and a net on more than one channel has a metal3 trunk at the median of its connections. VSS for G2's drop pfet and VIN for the lifts, G2's hold and G4's follower reach the opposite row through a metal3 trunk with a via stack onto the rail.
+Every device is drawn as single fingers. The wide ones are split into fingers of 6.72 to 9.24 um, which LVS merges. The NMOS and PMOS devices on one gate net share a column, so their gate drops meet in one straight metal1 line and one via on the net's track. A source on its row's own rail drops straight onto the rail on metal1. Every other diffusion and gate reaches a metal2 track, nets whose spans leave room share a track, and a net on more than one channel has a metal3 trunk at the median of its connections. VSS for G2's drop and pre-drop pfets and VIN for the lifts, G2's hold and G4's follower reach the opposite row through a metal3 trunk with a via stack onto the rail.
 
 Each output is sized for the last stage's peak of a few tens of mA. Its drains land on metal2 tracks 1.2 um tall with a row of via1 cuts along each drain strip, and a metal3 trunk 1.4 um wide joins the NMOS and PMOS tracks and runs on to the top edge, where it is the port. By hand from the kit's sheet resistances (metal2 0.125 ohm/sq, metal3 0.047 ohm/sq), the trunk is about 1.3 ohm and a track about 1 ohm, so a 30 mA edge loses under 0.1 V for its 0.3 ns. The rails are metal1 2 um tall with metal2 1.8 um tall over them, joined by rows of via1 cuts, about 2 ohm from end to end. VIN's track under the NMOS row is 1.2 um tall as well.
 
@@ -75,7 +75,7 @@ Each output is sized for the last stage's peak of a few tens of mA. Its drains l
 | PH2 | metal2 | right edge, gate channel |
 | G1 to G4 | metal3, 1.4 um wide | top edge, at the x positions above |
 
-Extraction gives 29.1 fF on G1, 25.1 fF on G2, 21.7 fF on G3 and 15.4 fF on G4 inside the cell, and 2 to 20 fF on each inner net against the 0.5 to 4 fF that the schematic estimated. The largest inner loads are g1_1 and g1_2p (20.2 and 20.0 fF). PH1 and PH2 carry 15.9 and 23.0 fF of the cell's wire, PH2 the more because it also feeds the window logic at the far left.
+Extraction gives 30.9 fF on G1, 27.5 fF on G2, 21.9 fF on G3 and 15.5 fF on G4 inside the cell, and 2 to 25 fF on each inner net against the 0.5 to 4 fF that the schematic estimated. The largest inner loads are g1_2p and g1_1 (25.4 and 21.8 fF). PH1 and PH2 carry 17.3 and 27.6 fF of the cell's wire, PH2 the more because it also feeds the window logic at the far left and the pre-drop pfets of G1 and G2. The present cell holds the G1 stack, its end nand and G2's pre-drop of the third drawn version (see the note on switch order and gate levels at wake-up), which made it 6.8 um wider than the second and moved every output pin 5 to 7 um to the right. Its wiring is 483.3 fF in all, against 429.8 fF before.
 
 Two placements follow from the extracted coupling. The window logic takes its own inverse of PH2 rather than g4_1, and the sense inverter on G2 stands beside G2's last stage rather than in the G4 chain. With g4_1 run across the strip to the window logic and G2 run back to the G4 chain, 2.8 fF between them kicked G2 4 mV over VIN at the end of the parallel phase. The hold devices stand next to G1's last stage, away from the window logic.
 
@@ -85,6 +85,6 @@ Two placements follow from the extracted coupling. The window logic takes its ow
 |---|---|---|---|---|
 | hyst_mirror | 1235 | 115.5 | no violation | 33 devices and 7 ports match |
 | comparator | 2179 | 257.3 | no violation | 65 devices and 10 ports match |
-| drivers | 2862 | 429.8 | no violation | 52 devices and 8 ports match |
+| drivers | 3212 | 483.3 | no violation | 58 devices and 8 ports match |
 
-DRC covers both the KLayout deck and Magic's full rules. The figures of hyst_mirror and the comparator come from `signoff run signoff/comparator.toml` on the extracted layouts, as do the delays in the note on the comparator's wiring. Those of the drivers come from `signoff run CONFIG --only drc,lvs,pex` on a configuration of kind analog that lists the drivers alone, at the commit that added this section. Magic's `drc check` counts no error in the flattened drivers. Checked one by one, the kit's generated device cells report a metal1 minimum area at their contacts and the latch-up distance to a tap, which the cell's own wiring and taps clear. `make layout-plots` draws doc/img/hyst_mirror_layout.png, doc/img/comparator_layout.png and doc/img/drivers_layout.png from the GDS.
+DRC covers both the KLayout deck and Magic's full rules. The figures of hyst_mirror and the comparator come from `signoff run signoff/comparator.toml` on the extracted layouts, as do the delays in the note on the comparator's wiring. Those of the drivers come from `signoff run signoff/power.toml --only drc,lvs` and from the extracted netlist that `signoff extract signoff/power.toml drivers` writes, for the third drawn version. Magic's `drc check` counts no error in the flattened drivers. Checked one by one, the kit's generated device cells report a metal1 minimum area at their contacts and the latch-up distance to a tap, which the cell's own wiring and taps clear. `make layout-plots` draws doc/img/hyst_mirror_layout.png, doc/img/comparator_layout.png and doc/img/drivers_layout.png from the GDS.

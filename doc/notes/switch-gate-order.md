@@ -76,3 +76,43 @@ The figures below come from `signoff sim signoff/leira.toml converter --corner C
 At ss_cold the present drawn drivers give 1.620 V in wake-up, 1.658 V in regulation, 65.14% at 1.8 V against 66.20% on the schematic, 36.8 mV of ripple, 0.6789 V at the lowest and 0.927 us to wake up. S3 now turns on only 36 ps before S1 there, the least of the three corners. The powerdown bench gives 0.276 uA at ff_hot with the drawn drivers.
 
 The wake-up figure at ff_hot is 1.98012 V, 0.12 mV over the row. It comes from S1 at the start of the window, where G1 rises 0.15 mV over VIN as the window's PH2 inverter switches and CT sits 0.06 mV below VSS, and from S2 with G2 at VIN while CT is 0.16 mV below VSS a few tens of picoseconds later. With VIN at 1.97987 V, these couplings of a fraction of a femtofarad decide the row. The drawn drivers cost about one point of efficiency against the schematic, which fits the charge of the added wire on the switching inner nets, about 1 pJ a cycle at 1.8 V. A more compact drawing, with the NMOS and PMOS rows close enough that an inverter's output needs no trunk across the whole strip, is the way to win it back.
+
+## Floor of the wake-up figure and the third drawn version
+
+The wake-up figure can't fall below the bench's VIN. While the rail is at 0 V, S2 and S3 have exactly VIN from gate to source when they are on, and S1 has exactly VIN from gate to source in every series phase. A margin of a few mV at ff_hot would therefore need every on-level a few mV inside the rails, which CMOS drivers give only with a standing current. This version aims at the floor itself, so that no coupling lifts a figure above VIN.
+
+In the second drawn version two effects decided the row, both found in the waveforms of the last parallel phase before the rail rises (about 791 ns into the ff_hot run). As PH2 falls, g4_1 rises and g4_2 falls, and the gate-source capacitance of G4's follower pulls G4 down by about 120 mV. S4 then pulls CB and CT 0.3 to 0.4 mV below VSS while G1 and G2 still sit at VIN. At the same moment the rising inner nodes of the G2 chain kicked G2 0.15 mV above VIN.
+
+Four circuits were tried in this pass. The first two were judged in a 1 us scratch run of the ff_hot converter deck with the drivers' extracted netlist, which covers the whole wake-up, and the first also in a full converter run.
+
+1. G1 floating in the window without a keeper, kicked about 60 mV down by a 2x1.2 um gate capacitor from a nand of g1_2p and G1, with G2 pulled down by an nfet on g2_1. It gave 1.98961 V at ff_hot. g2_1 rose too late, and the nfet's own overlap kicked G2 to 0.15 mV over VIN. The capacitor's edge came only as G1 fell, after S4 had opened, and S1's sharper turn-on lifted G3 16 mV over the sagging VIN through S3.
+2. Pfets on PH2 for G2's pull-down and in place of the g1_ph2b nfet of G1's stack, without the capacitor. It gave 2.032 V, because the weaker stack let the pull-up's slow turn-off lift G1 45 mV over VIN.
+3. The present circuit with a 0.84 um pfet on G2 and 1.26 um devices in G1's stack. It gave 1.97991 V at ff_hot, at the bench's VIN, with 64.08% at tt, 65.36% at ss_cold and 62.90% at ff_hot.
+4. The present circuit, below, with those devices at 0.42 and 0.84 um. It gives the same wake-up figures and 0.1 point more efficiency at every corner.
+
+In the present circuit G1 and G2 leave VIN as soon as PH2 falls, before G4's edges move CT. A 0.42 um pfet from G2 to VSS, gated by PH2, conducts from PH2 falling until G2 passes a pfet threshold. It never conducts while PH2 is high or while G2 is low, so it draws nothing with the clock stopped or in power-down. G1's stack (three 0.84 um devices) now has a pfet on PH2 beside its g1_ph2b nfet, so it starts one gate earlier. It is ended by g1_end, a nand of g1_2p and G1, once the big pull-up is off or G1 has been pulled low, and by ph2_late once the window closes. The keeper is gone, so G1 floats below VIN for the rest of the window, and it fights the pull-up only while the pull-up turns off, about 1 ns a cycle. G1 sits 70 to 100 mV below VIN at ff_hot when S4 opens and CT dips 44 mV below VSS. The first nfet of the G1 chain is 0.15 um long again, so S1 turns on before G3 settles.
+
+The figures below come from `signoff sim signoff/leira.toml converter --corner CORNER` with the drivers' extracted netlist and everything else as before, for the second drawn version (drawn 2, the table above) and the present one (drawn 3). The stress figures are at the corner's own supply, the others at 1.8 V.
+
+Both versions were run again on the same state of every other block, because blocks outside the drivers had changed since the table above was made. Drawn 2 now gives 1.98426 V at ff_hot, set by S3 (G3 lifted 10 mV over VIN by the first series surge, with S3 on 157 ps before S1), where the table above shows 1.98012 V.
+
+| Figure | tt drawn 2 | tt drawn 3 | ss_cold drawn 2 | ss_cold drawn 3 | ff_hot drawn 2 | ff_hot drawn 3 |
+|---|---|---|---|---|---|---|
+| stress_wake_v (V) | 1.80026 | 1.80008 | 1.62010 | 1.61997 | 1.98426 | 1.97991 |
+| s3_vgs_wake_v (V) | 1.789 | 1.786 | 1.611 | 1.610 | 1.984 | 1.964 |
+| stress_reg_v (V) | 1.79960 | 1.79968 | 1.65805 | 1.65866 | 1.97977 | 1.97986 |
+| efficiency_pct at 1.8 V | 64.21 | 64.18 | 65.49 | 65.46 | 63.05 | 62.96 |
+| ripple_mv | 39.4 | 39.3 | 38.5 | 38.8 | 52.1 | 52.0 |
+| vout_min_v (V) | 0.6803 | 0.6802 | 0.6790 | 0.6789 | 0.6807 | 0.6808 |
+| wake_us | 0.845 | 0.845 | 0.919 | 0.920 | 0.826 | 0.826 |
+| S2 off before S4 off (ps) | 275 | 272 | 398 | 398 | 234 | 231 |
+| S4 on before S2 on (ps) | 455 | 474 | 601 | 614 | 384 | 392 |
+| S3 on before S1 on (ps) | 159 | 119 | 166 | 176 | 157 | 106 |
+| S1 off before S3 off (ps) | 327 | 306 | 466 | 439 | 242 | 226 |
+| S4 off before S3 on (ps) | 230 | 220 | 395 | 372 | 146 | 130 |
+
+The order margins were measured on the waveforms of these runs with the definition of the section on the order of the switches, each edge paired with the nearest edge of the other switch. They come out larger than in that section's table, whose pairing is not recorded, so only the columns of this table compare with each other.
+
+At ff_hot every switch now stays at or under the bench's VIN (1.97987 V at rest) through the wake-up, and the row is met by 0.09 mV, like switch_stress in regulation. The third version costs 0.03 to 0.09 points of efficiency against the second. The likely causes, not separated by a run, are the stack's current against the full pull-up while that turns off, where the old stack fought a 1.68 um keeper, and the 54 fF of wiring that the cell gained. The powerdown bench gives 0.283 uA at ff_hot (`signoff sim signoff/leira.toml powerdown --corner ff_hot`, drawn 3), and `signoff sim signoff/power.toml switches --corner ss_cold` gives 19.09 ohm for the worst switch (S3).
+
+A compact drawing, with each inverter's NMOS and PMOS drains meeting in one channel, is still the way to win back the point that the drawn wiring costs against the schematic. It is not done yet.
