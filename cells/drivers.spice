@@ -74,7 +74,7 @@ xg2dp G2 g2_3 VIN VIN sky130_fd_pr__pfet_01v8 w=13.44 l=0.18 ad=3.8976 as=3.8976
 xg2lift VIN g2_2 G2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pre-drop, from ph2 falling until g2 passes a pfet threshold, so g2 leaves vin before g4's edges and g1's stack pull ct down
 * those pull ct a fraction of a mV below vss through s4 and s1 while s2 still holds ct at vout
-xg2early G2 PH2 VSS VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg2early G2 PH2 VSS VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * drop, the mirror of the lift, so the falling edge can't kick g2 above vin while vout is still near vss
 * it conducts only between g2_2 falling and g2 passing a pfet threshold
 xg2drop G2 g2_2 VSS VIN sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
