@@ -318,9 +318,9 @@ def bench_table(bench, runs, specs):
     return lines
 
 
-def burst_section(path):
+def burst_section(path, stretch=()):
     """Lines of the section on READY's drop margin, from the logged converter run at code 11."""
-    run = read_run(path, "converter")
+    run = read_run(path, "converter", stretch)
     first = primary(run)
     if first not in run.results:
         raise TableError(f"{path}: the run at {first} was void")
@@ -360,9 +360,9 @@ def burst_section(path):
     ]
 
 
-def with_burst(text, path):
+def with_burst(text, path, stretch=()):
     """The page text with its section on READY's drop margin written anew from the run at path."""
-    section = burst_section(path)
+    section = burst_section(path, stretch)
     kept = text.split(f"\n{section[0]}\n{section[1]}\n")[0].rstrip("\n")
     if not kept.startswith("Corner crossings"):
         raise TableError("the page to update is not a crossings page")
@@ -431,21 +431,24 @@ def page(folder, config, root, chosen=None, burst=None):
         lines += bench_table(bench, runs[bench], specs)
         lines.append("")
     if burst is not None:
-        lines += burst_section(burst)
+        lines += burst_section(burst, stretch)
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
 def update(argv):
     """Rewrites only the section on READY's drop margin of an existing page."""
-    if len(argv) != 2:
-        print("usage: python3 -m sweeps.crossings_table --update-burst PAGE LOG", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: python3 -m sweeps.crossings_table --update-burst PAGE LOG [CONFIG]", file=sys.stderr)
         return 2
-    output, log = argv
+    output, log = argv[:2]
+    config = argv[2] if len(argv) == 3 else "signoff/leira.toml"
     try:
+        specs, _ = config_specs(config, os.getcwd())
+        stretch = {name for name, spec in specs.items() if spec.get("stretch")}
         if not os.path.isfile(output):
             raise TableError(f"{output}: no such page")
         with open(output) as handle:
-            text = with_burst(handle.read(), log)
+            text = with_burst(handle.read(), log, stretch)
     except TableError as error:
         print(f"crossings_table: {error}", file=sys.stderr)
         return 1

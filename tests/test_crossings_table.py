@@ -299,12 +299,13 @@ BURST_PLACE = "ss_cold hyst1=1.0 temp=105.0 vref_offset=7.47m"
 
 def write_burst(folder, figures="pump_high_max_ns=91.6, pulses_max=5, ready_ok=1",
                 command="signoff sim signoff/leira.toml converter --corner ss_cold --at temp=105 "
-                        "--at hyst1=1 --at vref_offset=7.47m"):
+                        "--at hyst1=1 --at vref_offset=7.47m", rows=()):
     path = os.path.join(folder, "burst.log")
     with open(path, "w") as handle:
         handle.write(f"converter {BURST_PLACE}: {figures}\n"
                      f"converter {BURST_PLACE} vdd=1.8: pump_high_max_ns=60.0, pulses_max=3, ready_ok=1\n"
-                     "Not a sign-off. Schematic of powerdown; runs in build/x/spec\n")
+                     + "".join(f"{row}\n" for row in rows)
+                     + "Not a sign-off. Schematic of powerdown; runs in build/x/spec\n")
     with open(path + ".status", "w") as handle:
         handle.write(f"command = {command}\nexit = 0\nseconds = 300\ncommit = abc1234\n"
                      "date = 2026-12-25T08:00:00Z\n")
@@ -358,6 +359,26 @@ def test_main_appends_burst_section(project, tmp_path, monkeypatch):
     assert crossings_table.main([logs, output, "scratch.toml", "--benches", "alpha", "--burst", burst]) == 0
     text = open(output).read()
     assert text.index("alpha\n-----") < text.index("READY's drop margin")
+
+
+STRETCH_ROW = f"row ripple_stretch, missed on the schematic: 61.9 mV (at most 50) at {BURST_PLACE} vdd=1.8"
+STRETCH_CONFIG = """
+[[spec]]
+name = "ripple_stretch"
+figure = "converter.ripple_mv"
+max = 50
+stretch = true
+"""
+
+
+@pytest.mark.parametrize("stretch, code", [(True, 0), (False, 1)])
+def test_update_burst_takes_stretch_rows_from_the_configuration(tmp_path, monkeypatch, stretch, code):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "leira.toml").write_text(STRETCH_CONFIG if stretch else STRETCH_CONFIG.replace("stretch = true\n", ""))
+    (tmp_path / "crossings.rst").write_text("Corner crossings\n================\n")
+    burst = write_burst(str(tmp_path), rows=[STRETCH_ROW])
+    assert crossings_table.main(["--update-burst", "crossings.rst", burst, "leira.toml"]) == code
+    assert ("READY's drop margin" in (tmp_path / "crossings.rst").read_text()) == stretch
 
 
 def test_update_burst_replaces_only_its_section(tmp_path):
