@@ -4,9 +4,9 @@ Leira, a 2:1 switched-capacitor step-down converter
 
 Leira is a hard macro that makes a 0.70 V retention and idle rail at up to 1 mA from a 1.62 to 1.98 V input. A series-parallel power stage with a 100 pF MIM flying capacitor halves the input, and a two-stage comparator gates the 50 MHz clock of the stage under lower-bound hysteretic control. The stage pumps one clock cycle at a time while the rail is below its lower trip, VREF less half the hysteresis, and rests in its parallel phase otherwise. The hysteresis is set to 4, 8, 12 or 16 mV by a 2-bit code, through the tail current of a small cross-fed pair inside the comparator. A wake-up sequencer releases the bias, waits for it to settle, ungates the clock and raises READY once the rail has reached its upper trip. READY then serves as a power-good, and falls if the stage pumps for longer than any regulation burst.
 
-Every figure on this page names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted" means the drawn blocks simulated from their layouts (Magic, capacitance only), with every other block from its schematic with estimated wire loads. The comparator and hyst_mirror are drawn in every run on this page, and power_stage, flying_cap and drivers in the runs of commit @CI@ and later, which the figure's run names. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low).
+Every figure on this page names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted" means the drawn blocks simulated from their layouts (Magic, capacitance only), with every other block from its schematic with estimated wire loads. The comparator and hyst_mirror are drawn in every run on this page, and power_stage, flying_cap and drivers in the runs of commit d5806f4 and later, which the figure's run names. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low).
 
-The electrical characteristics table comes from the CI run of commit e3c6ebf (`bash .ci/run` on a clean clone), the final design. Unless another figure names its run, it comes from `make datasheet-runs` at commit 9fbed97, on 2026-12-25, whose cells are those of e3c6ebf. Only the flow's gate netlist of the sequencer differs, so the power-down figures come from the CI run and the crossings. That run held comp_hyst, comp_overdrive, comp_noise and comp_loop at each corner with `signoff sim signoff/leira.toml BENCH --corner C --out build/datasheet/BENCH_C`, and then the other benches of the characteristics in one `signoff sim signoff/leira.toml comp_delay comp_icmr comp_current powerdown seq_restart converter -j 1 --out build/datasheet/characteristics`. The target now runs logic_power as well, but the logic figures below come from separate runs of that bench. `make datasheet-plots` draws the curves from those runs.
+The electrical characteristics table, the wake-up figures, the power path's conditions and the wake-up curve come from the CI run of commit d5806f4 (`bash .ci/run` on a clean clone), the final design, with the power path drawn. Unless another figure names its run, it comes from `make datasheet-runs` at commit 9fbed97, on 2026-12-25, whose comparator, hyst_mirror and comp benches are those of the final design. Its converter figures were taken before the power path was drawn and are not quoted here. That run held comp_hyst, comp_overdrive, comp_noise and comp_loop at each corner with `signoff sim signoff/leira.toml BENCH --corner C --out build/datasheet/BENCH_C`, and then the other benches of the characteristics in one `signoff sim signoff/leira.toml comp_delay comp_icmr comp_current powerdown seq_restart converter -j 1 --out build/datasheet/characteristics`. The target now runs logic_power as well, but the logic figures below come from separate runs of that bench. `make datasheet-plots` draws the curves from those runs.
 
 † marks a figure at ff_hot. Its 1.98 V lies 30 mV past the range of 0 to 1.95 V for which the kit's device models are stated.
 
@@ -28,7 +28,7 @@ Block diagram
          EN, CLK ──► AND ─►│ BIAS_EN, CLKEN, READY     │──► READY
                    (CLKG)  └───────────────────────────┘
 
-CLK enters through a kit AND gate with EN (CLKG), so nothing toggles in power-down. The sequencer's own clock passes a kit clock-gating cell enabled by PUMP or NOT READY (a sky130_fd_sc_hd__nand2b_1), so it runs through the wake-up and during each burst, and stops while the rail is up and PUMP is low. The sequencer's outputs leave through kit buffers. In power-down the powerdown block opens the IBIAS path, pulls the mirror gates to VSS, clamps the comparator and holds all four switches off through HOLD. The input current in power-down counts the leakage of the logic, because the powerdown testbench runs the sequencer as the flow's gate netlist of kit cells (sky130_fd_sc_hd) beside the kit cells of leira_logic, with the bench clock running. It is 0.264 uA at ff_hot, the corner of its row (CI run of commit e3c6ebf), and at most 0.26 uA over the crossings (see Corner crossings and mismatch).
+CLK enters through a kit AND gate with EN (CLKG), so nothing toggles in power-down. The sequencer's own clock passes a kit clock-gating cell enabled by PUMP or NOT READY (a sky130_fd_sc_hd__nand2b_1), so it runs through the wake-up and during each burst, and stops while the rail is up and PUMP is low. The sequencer's outputs leave through kit buffers. In power-down the powerdown block opens the IBIAS path, pulls the mirror gates to VSS, clamps the comparator and holds all four switches off through HOLD. The input current in power-down counts the leakage of the logic, because the powerdown testbench runs the sequencer as the flow's gate netlist of kit cells (sky130_fd_sc_hd) beside the kit cells of leira_logic, with the bench clock running. It is 0.283 uA at ff_hot, the corner of its row (CI run of commit d5806f4, extracted power path), and was at most 0.26 uA over the crossings before the power path was drawn (see Corner crossings and mismatch).
 
 Ports
 =====
@@ -155,7 +155,7 @@ While EN is low the sequencer holds BIAS_EN, CLKEN and READY low, the bias is cu
 
 EN falling clears the sequencer at once and returns the macro to power-down. The counts were read from the seq_restart runs of `make datasheet-runs` (2, 32 and 3 cycles at every corner, schematic). The same testbench shows a clean restart after a short EN pulse and after EN falls during the count, and READY stays high through a two-period PUMP pulse after the rail is up.
 
-.. list-table:: Wake-up, from the converter runs of `make datasheet-runs`, extracted
+.. list-table:: Wake-up, from the converter runs of the CI run of commit d5806f4, extracted
    :header-rows: 1
 
    * - Figure
@@ -163,26 +163,37 @@ EN falling clears the sequencer at once and returns the macro to power-down. The
      - ss_cold
      - ff_hot
    * - EN crossing VIN/2 to VOUT first at 0.680 V (us)
-     - 0.854
-     - 0.925
-     - 0.834 †
+     - 0.845
+     - 0.920
+     - 0.826 †
    * - READY after PUMP first falls (ns)
-     - 54
+     - 43
      - 41
-     - 56 †
+     - 44 †
 
 READY is a power-good. While it is high, the sequencer counts its clock edges for as long as PUMP stays high, and a low PUMP clears the count. READY falls on the eighth edge, after about 160 ns of unbroken pumping, and rises again once PUMP is next seen low with CLKEN high. The longest regulation bursts come at code 11 with a slow, hot comparator at the lowest supply. With VREF also raised by three times the offset sigma, the longest burst holds PUMP high for @BURSTNS@ ns, @BURSTMARGIN@ ns short of the drop (doc/crossings.rst, READY's drop margin, `make burst-margin`, extracted), so a rail in regulation does not reach the count.
 
-The count needs the clock. If CLK stops while the rail is up, the stage stops pumping, the comparator raises PUMP and a pump timer in the logic clears READY without a clock. The timer (ready_timer) ramps a 115 fF MIM capacitor down with one hyst_mirror unit while PUMP is high and resets it within a few nanoseconds of PUMP falling, so its time-out, @TIMEOUTS@ ns over the corners, stays above the count, which remains the normal drop.
+The count needs the clock. If CLK stops while the rail is up, the stage stops pumping, the comparator raises PUMP and a pump timer in the logic clears READY without a clock. The timer (ready_timer) ramps a 115 fF MIM capacitor down with one hyst_mirror unit while PUMP is high and resets it within a few nanoseconds of PUMP falling, so its time-out, 285 to 347 ns over the corners, stays above the count, which remains the normal drop.
 
-.. list-table:: READY with the clock stopped, from `signoff sim signoff/leira.toml ready_stop --corner C` in the CI run of commit @CI@, schematic logic and timer with the extracted hyst_mirror
+.. list-table:: READY with the clock stopped, from `signoff sim signoff/leira.toml ready_stop --corner C` in the CI run of commit d5806f4, schematic logic and timer with the extracted hyst_mirror
    :header-rows: 1
 
    * - Corner
      - Time-out from PUMP rising (ns)
      - READY falling after the last CLK edge (ns)
      - Limit (ns)
-@READYROWS@
+   * - tt
+     - 305.9
+     - 326.1
+     - 500
+   * - ss_cold
+     - 347.5
+     - 367.7
+     - 500
+   * - ff_hot †
+     - 284.8
+     - 305.0
+     - 500
 
 Regulation
 ----------
@@ -290,7 +301,7 @@ Wake-up
 
 .. image:: img/wakeup_tt.png
 
-The first 1.5 us of `signoff sim signoff/leira.toml converter --corner tt` (the converter run of `make datasheet-runs`), extracted. EN rises at 0.1 us, PUMP rises once the bias is released, the clock is ungated 32 cycles later and the rail charges. READY follows the first fall of PUMP, and the loop then regulates with single-cycle bursts.
+The first 1.5 us of the tt converter run of the CI run of commit d5806f4, extracted with the power path. EN rises at 0.1 us, PUMP rises once the bias is released, the clock is ungated 32 cycles later and the rail charges. READY follows the first fall of PUMP, and the loop then regulates with single-cycle bursts.
 
 Efficiency and ripple from the model
 ------------------------------------
@@ -402,41 +413,45 @@ Every loop is stable at every corner. The least margin is 39° in the PUMP-high 
 
 Start-up needs no analysis of its own, because no block can rest in a zero-current state while its input is present: the bias starts with IBIAS when BIAS_EN rises, and the comparator, clock gate and non-overlap generator take their state from their inputs. The wake-up figures above show the whole sequence at every corner, and the sequencer's start with EN tied high is given under Power-up with EN tied high.
 
-Conditions for the floorplan
-============================
+Power path
+==========
 
-The power stage and flying capacitor are not drawn yet. The converter bench prints the extremes that their floorplan must respect, over the whole run of wake-up and regulation at 1 mA.
+The power stage, the flying capacitor and the drivers are drawn (doc/notes/power-layout.md and doc/notes/layout.md). The four switches stand in one row with the drivers under them and the 11 by 5 array of MIM units beside them, with room left at the array's edge for the second array of a later 3:2 ratio. S1 has its own n-well on VIN, S2 its p-well on VOUT over a deep n-well, and S3 and S4 stand in p-tap rings inside an n-well guard ring on VIN, because CB falls below VSS in wake-up and injects into the substrate.
 
-.. list-table:: From the converter runs of `make datasheet-runs`, extracted
+.. list-table:: From the CI run of commit d5806f4, extracted (switches bench of signoff/power.toml, converter bench of signoff/leira.toml)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+   * - Highest switch on-resistance, each in the middle of its own phase (ohm), at most 25
+     - 14.67 (S1)
+     - 19.09 (S3)
+     - 12.72 (S1) †
    * - Highest CT (V)
-     - 1.806
-     - 1.655
-     - 1.993 †
+     - 1.803
+     - 1.651
+     - 1.991 †
    * - Lowest CB (V)
-     - -0.554
-     - -0.546
-     - -0.564 †
+     - -0.551
+     - -0.552
+     - -0.561 †
    * - Peak VIN pin current in wake-up (mA)
-     - 38.1
-     - 20.9
-     - 57.8 †
+     - 38.4
+     - 21.0
+     - 58.2 †
    * - Peak VIN pin current in regulation (mA)
-     - 16.3
-     - 8.9
-     - 26.4 †
+     - 16.9
+     - 9.4
+     - 26.7 †
 
-CB is pulled below VSS in the parallel phases of wake-up and of regulation, until the drains of S3 and S4 clamp it, and injects current into the substrate while it is there. The drawn stage must therefore have an n-well guard ring at VIN around S3, S4 and CB. S2 has its body on VOUT in an isolated p-well, which needs a deep n-well. The VIN and VSS straps must carry the peak pin current above, which comes from the first series phases with the rail near 0 V.
+Extraction is capacitance only, so wire resistance is not simulated. Computed by hand from the drawn widths and the kit's sheet and via resistances, each switch's wiring beyond its diffusion contacts adds 0.7 to 1.0 ohm, under 10% of its channel. The diffusion contacts add 1.4 to 2.9 ohm more, which neither the extraction nor the kit's transistor models hold, so S1 would read about 22 ohm at ss_cold. The straps are sized for the peak currents above by the kit's current-density rules. Magic counts 4.6 pF between CT and CB under the MIM top plates, which the silicon does not have, so the simulated array holds about 104.6 pF.
 
 Corner crossings and mismatch
 =============================
 
-Beyond the three corners, the benches of the converter and the comparator run once at the crossings of process, supply, temperature and passives that the specification's ranges allow, by `make crossings` (for example `signoff sim signoff/leira.toml BENCH --corner ss_cold --at temp=105 --samples 0 -j 2 --out build/crossings/runs/BENCH.ss_hot` for slow and hot), extracted. The record Corner crossings holds every figure. Its runs were made at commit 1bedf4d, which holds the final comparator, hyst_mirror and sequencer, except powerdown, which ran again at commit e3c6ebf with the flow's final gate netlist. Every binding row that gave a figure is met at every crossing.
+Beyond the three corners, the benches of the converter and the comparator run once at the crossings of process, supply, temperature and passives that the specification's ranges allow, by `make crossings` (for example `signoff sim signoff/leira.toml BENCH --corner ss_cold --at temp=105 --samples 0 -j 2 --out build/crossings/runs/BENCH.ss_hot` for slow and hot), extracted. The record Corner crossings holds every figure. Its runs were made at commit 1bedf4d, which holds the final comparator and hyst_mirror, except powerdown, which ran again at commit e3c6ebf with the flow's gate netlist of that time. They predate the drawn power path, the drivers' mended turn-off order and the pump timer, and have not been run again. Every binding row that gave a figure was met at every crossing.
 
 The comparator delay testbench gave no figure at slow transistors with fast passives (ss, 1.62 V, -40 C, passives low). On its slow ramp at code 01, PUMP rose at the lower trip, fell 9 ns later and rose again 143 ns later, with the input 0.04 mV further down. The measurement expects one edge each way, so the rows delay and loop_delay are not judged at that crossing. The same deck, rerun outside CI with a 2 ns maximum step in place of its 20 ns, gives one clean edge, so the double edge comes from the time step and not from the circuit. The extremes of the other runs are:
 

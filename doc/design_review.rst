@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (D1 and D2). A review of the first landing found three more (L1 to L3), and the corner crossings, the datasheet's analyses and the logic's gate netlist found five (C1 to C5). A review of the signed-off landing found three (S1 to S3), and drawing the power path found four (P1 to P4). Each finding below gives the failing case, its severity, the fix (or the reason for none) and the run that covers it, with what that run showed. The figures of R1 to C5 are from one run of `bash .ci/run` (`make test`, which runs `signoff run` on every configuration in signoff/) on a clean clone of commit e3c6ebf, unless the last column says otherwise. In that run the comparator and hyst_mirror were simulated from their extracted layouts and every other block from its schematic. The figures of S1 to P4 are from the CI run of commit @CI@, in which power_stage, flying_cap and drivers are extracted as well, and the README's Results give every row's present figure.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (D1 and D2). A review of the first landing found three more (L1 to L3), and the corner crossings, the datasheet's analyses and the logic's gate netlist found five (C1 to C5). A review of the signed-off landing found three (S1 to S3), and drawing the power path found four (P1 to P4). Each finding below gives the failing case, its severity, the fix (or the reason for none) and the run that covers it, with what that run showed. The figures of R1 to C5 are from one run of `bash .ci/run` (`make test`, which runs `signoff run` on every configuration in signoff/) on a clean clone of commit e3c6ebf, unless the last column says otherwise. In that run the comparator and hyst_mirror were simulated from their extracted layouts and every other block from its schematic. The figures of S1 to P4 are from the CI run of commit d5806f4, in which power_stage, flying_cap and drivers are extracted as well, and the README's Results give every row's present figure.
 
 .. list-table::
    :header-rows: 1
@@ -110,13 +110,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S1
      - At ff_hot every EN rise put 2.036 V across S1 (gate to drain), 2.007 V across S3 and 2.004 V across S2. G4's pull-down sat one stage after PH2 while G2 fell through four, and at wake-up S2, with VOUT near 0 V on its source, turned off last. S4 therefore opened before S2, CT and CB were dragged below VSS, and S1 had VIN on its gate.
      - silicon hazard, oxide stress
-     - G4's pull-down waits for a sense inverter on G2, so S2 opens while S4 still holds CB. With the order mended, the last switch to open still pulls CT and CB about 50 mV below VSS, so G1 is held @G1HOLD@ below VIN for a few nanoseconds after PH2 falls. G2's falling edge and G3's rise were mended against kicks above VIN (note on the switch order). Row switch_stress_wake of the project's own holds the worst gate-to-source or gate-to-drain voltage of any switch from EN to regulation to 1.98 V.
-     - converter bench, stress_wake_v: @WAKE@. The mend costs @EFFCOST@ of efficiency at tt.
+     - G4's pull-down waits for a sense inverter on G2, so S2 opens while S4 still holds CB. With the order mended, the last switch to open still pulls CT and CB about 50 mV below VSS, so G1 and G2 leave VIN as soon as PH2 falls and a short stack holds G1 a little below VIN for a few nanoseconds. G2's falling edge and G3's rise were mended against kicks above VIN (note on the switch order). Row switch_stress_wake of the project's own holds the worst gate-to-source or gate-to-drain voltage of any switch from EN to regulation to 1.98 V.
+     - converter bench, stress_wake_v: 1.80008 V at tt, 1.61997 V at ss_cold and 1.97991 V at ff_hot (limit 1.98 V). The row can't read below VIN, because S1 is on with VIN across its gate in every series phase and S2 and S3 have VIN from gate to source while the rail is at 0 V, and the bench's VIN at ff_hot is 1.97987 V, so the margin there is 0.04 mV above that floor and 0.09 mV below the limit. The mend cost about 0.5 points of efficiency at tt on the schematic drivers (65.37% to 64.86%, `signoff sim` runs in the note on the switch order).
    * - S2
      - READY cleared only on a clock edge or with EN low. With EN high, READY high and CLK stopped, the pump stops and the rail falls at 0.5 V/us under 1 mA, yet READY stayed high (the RTL in Icarus: still high 5 us after the clock stopped).
      - power-good blind to a stopped clock
      - A pump timer in leira_logic (cells/ready_timer.spice) ramps a 115 fF MIM capacitor down with one hyst_mirror unit while PUMP is high and resets it while PUMP is low. Its output clears READY asynchronously. The eight-period count stays the normal drop, since the time-out is above it at every corner (note on READY with the clock stopped).
-     - ready_stop bench at every corner: READY falls @READYFALL@ ns after the last clock edge (row ready_clock_stop, at most 500 ns), the time-out is @TIMEOUT@ ns (row ready_timer_above_count, at least 160 ns), and READY stays high through a seven-period burst (row ready_burst_kept). seq_bench's clock-stop case on the model: READY low 340.5 ns after the last edge, no failure.
+     - ready_stop bench at every corner: READY falls 326, 368 and 305 ns after the last clock edge (row ready_clock_stop, at most 500 ns), the time-out is 306, 347 and 285 ns (row ready_timer_above_count, at least 160 ns), and READY stays high through a seven-period burst (row ready_burst_kept). seq_bench's clock-stop case on the model: READY low 340.5 ns after the last edge, no failure.
    * - S3
      - At code 11 and the slow-and-hot crossing (ss, 1.62 V, 105 C) a regulation burst held PUMP high for 91.6 ns (5 pulses), against READY's drop after 160 ns, and an offset that raises the trips makes bursts longer. The datasheet spoke of a longest burst of 4 cycles.
      - risks a false power-fail
@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Magic extracts 4.64 pF from CT to CB beside the 55 MIM devices, the overlap of metal4 over metal3 counted under every top plate, although the MIM top plate lies between the two metals at CT's potential. The simulated array holds about 104.6 pF where the silicon holds 100 pF.
      - extraction artifact, small
      - None in the layout. The model bench reads the same extracted array, so the model and the transistors agree. The extra 4.6% lowers the simulated output resistance a little and raises the ripple by about 1.7 mV (note on the power-path layout).
-     - converter bench at tt: ripple @RIPPLE_TT@ mV, against 36.9 mV with the schematic array.
+     - converter bench at tt: ripple 39.3 mV, against 36.9 mV with the schematic array.
    * - P2
      - The switches' diffusion contacts (licon) are not in the kit's transistor models and not in the capacitance-only extraction. Computed from the drawn cut counts they add 2.9, 2.0, 1.4 and 2.0 ohm to S1 to S4, 11 to 22% of the channel at ss_cold, beyond the 10% aimed for the switches' wiring.
      - unsimulated series resistance
@@ -140,5 +140,5 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - P4
      - The first drawn drivers put 2 to 20 fF of wire on each inner net, where the schematic estimated 0.5 to 4 fF, which cost about one point of efficiency and moved the switch order.
      - costs efficiency
-     - @P4FIX@
-     - @P4RUN@
+     - The drivers' delays were set again on the extracted loads, and the window logic and G2's sense inverter were placed beside the stages they serve so that no edge crosses the strip (note on the switch order). A compact drawing, with each inverter's NMOS and PMOS drains in one channel, was not attempted, so the point is not won back.
+     - converter bench, efficiency at 1.8 V: 64.2% at tt, 65.5% at ss_cold, 63.0% at ff_hot (limit 55%, stretch 66% at tt missed), against 64.86, 66.20 and 63.70% with the schematic drivers.

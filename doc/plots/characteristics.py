@@ -183,6 +183,10 @@ def shown(path):
         return str(path)
 
 
+def named(items):
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
 def page(lines, corners, run, sources, layouts):
     text = ["Electrical characteristics", "==========================", ""]
     text.append(
@@ -193,7 +197,7 @@ def page(lines, corners, run, sources, layouts):
     text.append("")
     text.append(
         "signoff marks a figure as schematic whenever any block of its bench was simulated from its schematic. "
-        f"In these runs {' and '.join(layouts) if layouts else 'no block'} came from the extracted layout "
+        f"In these runs {named(layouts) if layouts else 'no block'} came from the extracted layout "
         "(Magic, capacitance only) and every other block from its schematic with estimated wire loads.")
     text.append("")
     text.append("† ff_hot runs at 1.98 V, which lies 30 mV past the 0 to 1.95 V range for which the kit's device models are stated.")

@@ -21,7 +21,7 @@ The reference manual is doc/datasheet.rst. It holds the ports, the operating con
 
 ## Results
 
-Every figure below is from one run of `bash .ci/run` (which runs `make test`) on a clean clone of commit e3c6ebf, on 2026-12-25, unless its row names another run. The column Source says what was simulated. "Extracted" means the comparator and hyst_mirror from their drawn layouts (Magic extraction, capacitance only) with every other block from its schematic with estimated wire loads. The converter rows come from the whole macro with the sequencer in d_cosim, and the power-down row from the whole macro with the sequencer as the flow's gate netlist of kit cells. Efficiency is taken at 1.8 V at every corner, as the specification asks. The kit's models are stated for 0 to 1.95 V, so every ff_hot figure lies 30 mV past them.
+Every figure below is from one run of `bash .ci/run` (which runs `make test`) on a clean clone of commit d5806f4, on 2026-12-25, unless its row names another run. The column Source says what was simulated. "Extracted" means that the comparator, hyst_mirror, power_stage, flying_cap and drivers were simulated from their drawn layouts (Magic extraction, capacitance only), with clock_gate, nonoverlap, powerdown and the logic from their schematics with estimated wire loads. The converter rows come from the whole macro with the sequencer in d_cosim, and the power-down row from the whole macro with the sequencer as the flow's gate netlist of kit cells. Efficiency is taken at 1.8 V at every corner, as the specification asks. The kit's models are stated for 0 to 1.95 V, so every ff_hot figure lies 30 mV past them.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -33,61 +33,86 @@ Every figure below is from one run of `bash .ci/run` (which runs `make test`) on
 | Highest input common mode keeping the tail within 10% (V) | at least 0.75 | extracted | 1.144 | 0.779 | 1.522 |
 | Comparator, mirror and bias current, code 11 (uA) | at most 60 at tt | extracted | 57.7 | 55.2 | 59.5 |
 | PUMP fall after a 12 mV upper-trip step (ns) | at most 5 at ff_hot, and at ss and 1.62 V with 105 C | extracted | 3.58 | 2.45 (4.82 at 105 C) | 4.28 |
-| Mean rail at 1 mA, code 01 (V) | 0.68 to 0.76 | extracted | 0.7009 | 0.6983 | 0.7073 |
-| Ripple at 1 mA, code 01 (mV) | at most 80 (stretch 50 at 1.8 V) | extracted | 36.9 | 37.0 | 50.1 |
-| Lowest rail in regulation (V) | at least 0.665 | extracted | 0.6805 | 0.6792 | 0.6807 |
-| Efficiency at 1.8 V and 1 mA (%) | at least 55 (stretch 66 at tt) | extracted | 65.4 | 66.6 | 64.3 |
-| Wake-up from EN to 0.680 V (us) | at most 3 | extracted | 0.854 | 0.925 | 0.834 |
-| Input current in power-down (uA) | at most 5 at ff_hot | extracted, logic as kit cells | | | 0.264 |
-| Worst switch gate voltage in regulation (V) | at most 1.98 | extracted | 1.800 | 1.658 | 1.980 |
-| Worst switch gate voltage in wake-up (V) | printed | extracted | 1.849 | 1.663 | 2.036 |
-| Highest CT and lowest CB over the run (V) | printed | extracted | 1.806, -0.554 | 1.655, -0.546 | 1.993, -0.564 |
-| Peak VIN pin current, wake-up and regulation (mA) | printed | extracted | 38.1, 16.3 | 20.9, 8.9 | 57.8, 26.4 |
-| Most clock pulses in one burst | printed | extracted | 1 | 3 | 1 |
-| READY after PUMP first falls (ns) | within 5 clock periods | extracted | 54 | 41 | 56 |
+| Mean rail at 1 mA, code 01 (V) | 0.68 to 0.76 | extracted | 0.7013 | 0.6991 | 0.7081 |
+| Ripple at 1 mA, code 01 (mV) | at most 80 (stretch 50 at 1.8 V) | extracted | 39.3 | 38.8 | 52.0 |
+| Lowest rail in regulation (V) | at least 0.665 | extracted | 0.6802 | 0.6789 | 0.6808 |
+| Efficiency at 1.8 V and 1 mA (%) | at least 55 (stretch 66 at tt) | extracted | 64.2 | 65.5 | 63.0 |
+| Wake-up from EN to 0.680 V (us) | at most 3 | extracted | 0.845 | 0.920 | 0.826 |
+| Input current in power-down (uA) | at most 5 at ff_hot | extracted, logic as kit cells | | | 0.283 |
+| Worst switch gate voltage in regulation (V) | at most 1.98 | extracted | 1.79968 | 1.65866 | 1.97986 |
+| Worst switch gate voltage from EN to regulation (V) | at most 1.98 | extracted | 1.80008 | 1.61997 | 1.97991 |
+| Highest switch on-resistance, each in its own phase (ohm) | at most 25 | extracted power path | 14.67 | 19.09 | 12.72 |
+| Highest CT and lowest CB over the run (V) | printed | extracted | 1.803, -0.551 | 1.651, -0.552 | 1.991, -0.561 |
+| Peak VIN pin current, wake-up and regulation (mA) | printed | extracted | 38.4, 16.9 | 21.0, 9.4 | 58.2, 26.7 |
+| Most clock pulses in one burst, longest PUMP high (ns) | printed | extracted | 1, 39 | 3, 66 | 1, 35 |
+| READY after PUMP first falls (ns) | within 5 clock periods | extracted | 43 | 41 | 44 |
+| READY falling after CLK stops with PUMP high (ns) | at most 500 | schematic logic, extracted hyst_mirror | 326 | 368 | 305 |
+| Pump timer's time-out (ns) | at least 160, the eight-period count | schematic logic, extracted hyst_mirror | 306 | 347 | 285 |
 | Sequencer restart after a short EN pulse and EN falling in the count | clean | schematic | clean | clean | clean |
-| Model's mean rail less the transistors' (mV) | at most 10 | model and extracted | 1.17 | 0.72 | 0.39 |
-| Model's ripple at 1 mA, code 01 (mV) | at most 80 | model | 36.3 | 32.6 | 49.0 |
+| Model's mean rail less the transistors' (mV) | at most 10 | model and extracted | 0.33 | 1.23 | 0.03 |
+| Model's ripple at 1 mA, code 01 (mV) | at most 80 | model | 38.6 | 32.6 | 50.0 |
 | Sequencer testbench failures, reset-test unknown outputs | 0, 0 | RTL in the model | 0, 0 | | |
-| Sequencer route violations, worst setup and hold slack, slow and fast Liberty with 5% derate (ns) | 0, at least 0 | flow | 0 violations; setup 13.48 slow, 14.99 fast; hold 0.805 slow, 0.087 fast | | |
+| Sequencer route violations, worst setup and hold slack, slow and fast Liberty with 5% derate (ns) | 0, at least 0 | flow | 0 violations; setup 13.46 slow, 14.99 fast; hold 0.816 slow, 0.091 fast | | |
 
-At 1.8 V the ripple is 42.1 mV at ss_cold and 48.9 mV at ff_hot. At ff_hot the worst switch in regulation is S1 while on, with VIN itself across its gate, so that row can have no margin there. In wake-up at ff_hot the first cycles, with the rail near 0 V, still put 2.04 V across S1. The power-down figure holds the VIN pin and the IBIAS pin, with the sequencer's leakage from its gate netlist.
+The switch resistance comes from signoff/power.toml, whose switches bench holds only the three drawn cells of the power path. Every other row comes from signoff/leira.toml. At 1.8 V the ripple is 43.0 mV at ss_cold and 50.4 mV at ff_hot, so the ripple stretch row is missed at ff_hot by 0.4 mV. The power-down figure holds the VIN pin and the IBIAS pin, with the sequencer's leakage from its gate netlist.
 
-The efficiency stretch row (66% at tt) is missed at 65.4%. The comparator's bias was raised by 13/11 so that the 12 mV upper-trip step meets the loop's 5 ns budget at the slow-and-hot crossing (4.82 ns, from 5.31 ns), which cost 8 uA and about 0.9 points (doc/notes/loop-delay-slow-hot.md). The converter's efficiency leaves out the sequencer's own flip-flops, which run as d_cosim. Their clocking during bursts costs about 6.2 uA at tt, about 0.7 points more (logic_power bench, doc/notes/sequencer-power-on-clear.md).
+The two switch-voltage rows can never read below VIN, because S1 is on with VIN across its gate in every series phase and S2 and S3 have VIN from gate to source while the rail is at 0 V in wake-up. At ff_hot the bench's VIN sits at 1.97987 V at the pin, so both rows are met by about 0.1 mV, the least margin any drive to the rails can have. The wake-up row was 2.036 V before the drivers' turn-off order was mended (design review S1).
 
-The sequencer testbench powers the real-number model up 300 times with EN tied high from set and seeded random register states. READY then comes from the starting state for at most 8.25 clock periods against its bound of 9, and is never high with the rail more than 20 mV below VREF after that. No logic whose READY is a register can hold it low from the first instant, so a user who needs READY valid at power-up must hold EN low until VIN is up.
+The drawn power path moved these rows, against the CI run of commit e3c6ebf, where the power stage, array and drivers were schematics with estimated wire loads (tt, ss_cold, ff_hot):
 
-In that CI run the whole of `.ci/run` took 1150 s on 8 cores, against a target of 30 minutes, while other record runs shared the machine for its first 13 minutes. One converter run took 373 s at tt and 415 s at ss_cold, against a target of 4 minutes, which is missed. A later CI run on commit 6ee59d5, which changed only documents and signoff/pending, gave the same figures in every row, with the machine to itself. It took 978 s, and one converter run took 243 s at tt and 302 s at ss_cold, so the target is still missed at ss_cold.
+| Row | e3c6ebf, power path from schematics | d5806f4, power path extracted |
+|---|---|---|
+| Efficiency at 1.8 V (%) | 65.4, 66.6, 64.3 | 64.2, 65.5, 63.0 |
+| Ripple (mV) | 36.9, 37.0, 50.1 | 39.3, 38.8, 52.0 |
+| Lowest rail (V) | 0.6805, 0.6792, 0.6807 | 0.6802, 0.6789, 0.6808 |
+| Worst switch gate voltage in wake-up (V) | 1.849, 1.663, 2.036 | 1.800, 1.620, 1.980 |
+| Power-down current at ff_hot (uA) | 0.264 | 0.283 |
+
+The efficiency fell by about 1.2 points. About half a point is the drivers' mended turn-off order, mostly the charge of the stack that holds G1 below VIN after each parallel phase, about one point is the drawn drivers' inner wiring, 2 to 25 fF a net where the schematic estimated 0.5 to 4 fF (note on the switch order), and the drawn stage gave back about 0.4 points, because the 60 fF estimated for each gate wire became the stage's drawn gate rails of 11 to 22 fF and the drivers' output wires of 15 to 31 fF. The ripple rose by about 2 mV, of which 1.7 mV follows from the 4.6 pF that Magic counts between CT and CB under the MIM top plates (design review P1). The efficiency stretch row (66% at tt) is missed at 64.2%. The converter's efficiency also leaves out the sequencer's own flip-flops, which run as d_cosim. Their clocking during bursts costs about 6.2 uA at tt, about 0.7 points more (logic_power bench, doc/notes/sequencer-power-on-clear.md).
+
+The sequencer testbench powers the real-number model up 300 times with EN tied high from set and seeded random register states, and stops the clock once with PUMP high after READY. READY then comes from the starting state for at most 8.25 clock periods against its bound of 9, is never high with the rail more than 20 mV below VREF after that, and falls 340.5 ns after the clock stops. No logic whose READY is a register can hold it low from the first instant, so a user who needs READY valid at power-up must hold EN low until VIN is up.
+
+In that CI run the whole of `.ci/run` took 1037 s on 8 cores with the machine to itself, against a target of 30 minutes. One converter run took 340 s at tt and 445 s at ss_cold, against a target of 4 minutes, which is missed. Commits after d5806f4 changed only documents and signoff/pending.
 
 ## Records outside CI
 
 | Record | Command | Page |
 |---|---|---|
 | 200 mismatch samples of the offset, at commit 5f09734: sigma 2.49 mV, 95% upper bound 2.72 mV | `make mismatch` | doc/mismatch.rst |
-| every bench but the model's, the logic's and the datasheet's at the five crossings of the ranges, at commit 1bedf4d (powerdown at e3c6ebf) | `make crossings` | doc/crossings.rst |
+| every bench but the model's, the logic's and the datasheet's at the five crossings of the ranges, at commit 1bedf4d (powerdown at e3c6ebf), before the power path was drawn | `make crossings` | doc/crossings.rst |
+| READY's drop margin: the converter at code 11 and the slow-and-hot crossing with VIN at 1.62 V and VREF raised by three offset sigmas, at commit @BURSTCOMMIT@ on the drawn power path | `make burst-margin` | doc/crossings.rst, last section |
 | the model's efficiency against load, ripple against code and rail against VIN at each corner, and one transistor run at 0.1 mA, at commit 8f75828 | `make model-records` | doc/model_records.rst |
 | the datasheet's curves, noise and loop gains, at commit 9fbed97 (the cells of e3c6ebf but the flow's gate netlist), and its characteristics table from the CI run above | `make datasheet-runs datasheet-plots`, `make datasheet-characteristics` | doc/datasheet.rst |
 
-At the crossings every binding row is met, and the 12 mV upper-trip step takes at most 4.82 ns (slow and hot). One run was void: comp_delay at the slow-transistor, fast-passive crossing (ss, 1.62 V, -40 C, passives low), where PUMP rose, fell back after about 9 ns and rose again at the code-01 lower trip of the 0.25 mV/us ramp, so that the measurement refused the run. A rerun of the same deck outside CI with a 2 ns maximum step in place of 20 ns gives one clean edge, so the double edge comes from the time step (design review C3).
+At the crossings every binding row was met, and the 12 mV upper-trip step takes at most 4.82 ns (slow and hot). One run was void: comp_delay at the slow-transistor, fast-passive crossing (ss, 1.62 V, -40 C, passives low), where PUMP rose, fell back after about 9 ns and rose again at the code-01 lower trip of the 0.25 mV/us ramp, so that the measurement refused the run. A rerun of the same deck outside CI with a 2 ns maximum step in place of 20 ns gives one clean edge, so the double edge comes from the time step (design review C3). The crossings have not been run again on the drawn power path, which signoff/pending says. The drop-margin run gives @BURSTTEXT@.
 
 ![Converter at tt](doc/img/converter_tt.png)
 
-The plot is drawn by doc/plots/converter_waves.py, as `make plots` does, from the tt converter run of the CI run of commit e3c6ebf (extracted comparator and hyst_mirror). EN rises at 0.1 us, the bias settles for 32 clock cycles, and the rail then charges in about 0.17 us. In regulation each burst is one clock cycle about every fourth period. The rail steps up in the series phase, rises a little more in the parallel phase, and falls at 0.5 mV/ns under the 1 mA load until the lower trip.
+The plot is drawn by doc/plots/converter_waves.py, as `make plots` does, from the tt converter run of the CI run of commit d5806f4 (extracted, the power path included). EN rises at 0.1 us, the bias settles for 32 clock cycles, and the rail then charges in about 0.17 us. In regulation each burst is one clock cycle about every fourth period. The rail steps up in the series phase, rises a little more in the parallel phase, and falls at 0.5 mV/ns under the 1 mA load until the lower trip.
 
-| Layout | Area (um²) | Wiring (fF) |
-|---|---|---|
-| comparator | 2179 | 257 |
-| hyst_mirror | 1235 | 113 |
+| Layout | Area (um²) | Wiring (fF) | Configuration |
+|---|---|---|---|
+| comparator | 2179 | 257 | signoff/comparator.toml |
+| hyst_mirror | 1235 | 113 | signoff/comparator.toml |
+| power_stage | 3475 | 657 | signoff/power.toml |
+| flying_cap | 58059 | 5464 | signoff/power.toml |
+| drivers | 3212 | 483 | signoff/power.toml |
 
-Areas and wiring are from `signoff run signoff/comparator.toml` in the CI run of commit e3c6ebf (extracted).
+Areas and wiring are from `signoff run` of each configuration in the CI run of commit d5806f4 (extracted). flying_cap's wiring holds the 4.64 pF that Magic counts from CT to CB under the MIM top plates (design review P1) and 0.78 pF from its bottom plate to the substrate.
 
 ![Comparator layout](doc/img/comparator_layout.png)
 
 ![hyst_mirror layout](doc/img/hyst_mirror_layout.png)
 
-Both layouts are clean in KLayout's DRC deck and Magic's full rules and match their schematics in LVS (`signoff run signoff/comparator.toml`, SIGNOFF PASS in the same CI run). doc/notes/layout.md describes their floorplans.
+![power_stage layout](doc/img/power_stage_layout.png)
 
-Every row, cell and fault of the specification is built and met in that CI run, so signoff/pending holds no key of signoff's own. It lists, under keys of the project's own, the figures still short of an aim: the efficiency stretch row, the converter's run time against the plan's 4 minutes, the void crossing run and the ripple stretch row at the slow-and-hot crossing.
+![flying_cap layout](doc/img/flying_cap_layout.png)
+
+![drivers layout](doc/img/drivers_layout.png)
+
+Every layout is clean in KLayout's DRC deck and Magic's full rules and matches its schematic in LVS (`signoff run signoff/comparator.toml` and `signoff run signoff/power.toml`, both SIGNOFF PASS in the same CI run). doc/notes/layout.md describes the floorplans of the comparator, hyst_mirror and drivers, and doc/notes/power-layout.md those of the power stage and the array, with the switches' wiring resistance computed by hand, since wire resistance is not simulated.
+
+Every row, cell and fault of the specification is built and met in that CI run, with SIGNOFF PASS on all three configurations, so signoff/pending holds no key of signoff's own. It lists, under keys of the project's own, the figures still short of an aim: the efficiency and ripple stretch rows, the converter's run time against the plan's 4 minutes, the switches' unsimulated contact resistance, the crossings not yet rerun on the drawn power path, and the void crossing run and ripple stretch miss of the earlier crossings.
 
 ## Ports
 
