@@ -171,7 +171,7 @@ EN falling clears the sequencer at once and returns the macro to power-down. The
      - 41
      - 44 †
 
-READY is a power-good. While it is high, the sequencer counts its clock edges for as long as PUMP stays high, and a low PUMP clears the count. READY falls on the eighth edge, after about 160 ns of unbroken pumping, and rises again once PUMP is next seen low with CLKEN high. The longest regulation bursts come at code 11 with a slow, hot comparator at the lowest supply. With VREF also raised by three times the offset sigma, the longest burst holds PUMP high for @BURSTNS@ ns, @BURSTMARGIN@ ns short of the drop (doc/crossings.rst, READY's drop margin, `make burst-margin`, extracted), so a rail in regulation does not reach the count.
+READY is a power-good. While it is high, the sequencer counts its clock edges for as long as PUMP stays high, and a low PUMP clears the count. READY falls on the eighth edge, after about 160 ns of unbroken pumping, and rises again once PUMP is next seen low with CLKEN high. The longest regulation bursts come at code 11 with a slow, hot comparator at the lowest supply. With VREF also raised by three times the offset sigma, the longest burst holds PUMP high for 114.5 ns, 45.5 ns short of the drop (doc/crossings.rst, READY's drop margin, `make burst-margin`, extracted), so a rail in regulation does not reach the count.
 
 The count needs the clock. If CLK stops while the rail is up, the stage stops pumping, the comparator raises PUMP and a pump timer in the logic clears READY without a clock. The timer (ready_timer) ramps a 115 fF MIM capacitor down with one hyst_mirror unit while PUMP is high and resets it within a few nanoseconds of PUMP falling, so its time-out, 285 to 347 ns over the corners, stays above the count, which remains the normal drop.
 

@@ -121,7 +121,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - At code 11 and the slow-and-hot crossing (ss, 1.62 V, 105 C) a regulation burst held PUMP high for 91.6 ns (5 pulses), against READY's drop after 160 ns, and an offset that raises the trips makes bursts longer. The datasheet spoke of a longest burst of 4 cycles.
      - risks a false power-fail
      - None in the circuit. The margin is recorded with VREF raised by 7.47 mV, three times the 200-sample offset sigma, and the datasheet quotes it.
-     - `make burst-margin` outside CI (doc/crossings.rst, READY's drop margin): @BURST@.
+     - `make burst-margin` outside CI (doc/crossings.rst, READY's drop margin): with VREF raised by 7.47 mV at code 11, ss, 1.62 V and 105 C, on the extracted comparator, hyst_mirror and power path at commit 2d0e772, the longest burst holds PUMP high for 114.5 ns (5 pulses), 45.5 ns (2.3 periods) short of READY's drop, and READY stays high. The pump timer's shortest time-out, 285 ns at ff_hot, lies well beyond it.
    * - P1
      - Magic extracts 4.64 pF from CT to CB beside the 55 MIM devices, the overlap of metal4 over metal3 counted under every top plate, although the MIM top plate lies between the two metals at CT's potential. The simulated array holds about 104.6 pF where the silicon holds 100 pF.
      - extraction artifact, small

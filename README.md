@@ -80,11 +80,11 @@ In that CI run the whole of `.ci/run` took 1037 s on 8 cores with the machine to
 |---|---|---|
 | 200 mismatch samples of the offset, at commit 5f09734: sigma 2.49 mV, 95% upper bound 2.72 mV | `make mismatch` | doc/mismatch.rst |
 | every bench but the model's, the logic's and the datasheet's at the five crossings of the ranges, at commit 1bedf4d (powerdown at e3c6ebf), before the power path was drawn | `make crossings` | doc/crossings.rst |
-| READY's drop margin: the converter at code 11 and the slow-and-hot crossing with VIN at 1.62 V and VREF raised by three offset sigmas, at commit @BURSTCOMMIT@ on the drawn power path | `make burst-margin` | doc/crossings.rst, last section |
+| READY's drop margin: the converter at code 11 and the slow-and-hot crossing with VIN at 1.62 V and VREF raised by three offset sigmas, at commit 2d0e772 on the drawn power path | `make burst-margin` | doc/crossings.rst, last section |
 | the model's efficiency against load, ripple against code and rail against VIN at each corner, and one transistor run at 0.1 mA, at commit 8f75828 | `make model-records` | doc/model_records.rst |
 | the datasheet's curves, noise and loop gains, at commit 9fbed97 (the cells of e3c6ebf but the flow's gate netlist), and its characteristics table from the CI run above | `make datasheet-runs datasheet-plots`, `make datasheet-characteristics` | doc/datasheet.rst |
 
-At the crossings every binding row was met, and the 12 mV upper-trip step takes at most 4.82 ns (slow and hot). One run was void: comp_delay at the slow-transistor, fast-passive crossing (ss, 1.62 V, -40 C, passives low), where PUMP rose, fell back after about 9 ns and rose again at the code-01 lower trip of the 0.25 mV/us ramp, so that the measurement refused the run. A rerun of the same deck outside CI with a 2 ns maximum step in place of 20 ns gives one clean edge, so the double edge comes from the time step (design review C3). The crossings have not been run again on the drawn power path, which signoff/pending says. The drop-margin run gives @BURSTTEXT@.
+At the crossings every binding row was met, and the 12 mV upper-trip step takes at most 4.82 ns (slow and hot). One run was void: comp_delay at the slow-transistor, fast-passive crossing (ss, 1.62 V, -40 C, passives low), where PUMP rose, fell back after about 9 ns and rose again at the code-01 lower trip of the 0.25 mV/us ramp, so that the measurement refused the run. A rerun of the same deck outside CI with a 2 ns maximum step in place of 20 ns gives one clean edge, so the double edge comes from the time step (design review C3). The crossings have not been run again on the drawn power path, which signoff/pending says. The drop-margin run gives a longest PUMP high of 114.5 ns (5 clock pulses) against READY's drop after 160 ns, a margin of 45.5 ns (2.3 periods), and READY stayed high through the run (the extracted comparator, hyst_mirror and power path, at commit 2d0e772).
 
 ![Converter at tt](doc/img/converter_tt.png)
 
