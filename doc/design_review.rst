@@ -50,7 +50,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R8
      - During wake-up the first parallel phases pull CB below VSS until the junctions of S3 and S4 clamp it.
      - minor, silicon hazard
-     - The converter bench prints the lowest CB during wake-up and over the whole run. The drawn power stage needs an n-well guard ring at VIN around S3, S4 and CB.
+     - The converter bench prints the lowest CB during wake-up and over the whole run. The drawn power stage has an n-well guard ring at VIN around S3 and S4 (note on the power-path layout), and in the CI run of d5806f4, with the stage extracted, cb_min_v is -0.551, -0.552 and -0.561 V.
      - cb_min_v of the converter bench: -0.55 V at tt, -0.55 V at ss_cold and -0.56 V at ff_hot, both in wake-up and over the run, after the driver change of L2 (-0.78, -0.68 and -0.85 V before).
    * - R9
      - 1.98 V is 30 mV past the kit's stated model range of 0 to 1.95 V.
