@@ -435,6 +435,27 @@ def page(folder, config, root, chosen=None, burst=None):
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
+def write_page(output, make_text):
+    """Writes the text that make_text gives to output, or says why there is none and returns 1."""
+    try:
+        text = make_text()
+    except TableError as error:
+        print(f"crossings_table: {error}", file=sys.stderr)
+        return 1
+    with open(output, "w") as handle:
+        handle.write(text)
+    return 0
+
+
+def updated_page(output, log, config):
+    specs, _ = config_specs(config, os.getcwd())
+    stretch = {name for name, spec in specs.items() if spec.get("stretch")}
+    if not os.path.isfile(output):
+        raise TableError(f"{output}: no such page")
+    with open(output) as handle:
+        return with_burst(handle.read(), log, stretch)
+
+
 def update(argv):
     """Rewrites only the section on READY's drop margin of an existing page."""
     if len(argv) not in (2, 3):
@@ -442,19 +463,7 @@ def update(argv):
         return 2
     output, log = argv[:2]
     config = argv[2] if len(argv) == 3 else "signoff/leira.toml"
-    try:
-        specs, _ = config_specs(config, os.getcwd())
-        stretch = {name for name, spec in specs.items() if spec.get("stretch")}
-        if not os.path.isfile(output):
-            raise TableError(f"{output}: no such page")
-        with open(output) as handle:
-            text = with_burst(handle.read(), log, stretch)
-    except TableError as error:
-        print(f"crossings_table: {error}", file=sys.stderr)
-        return 1
-    with open(output, "w") as handle:
-        handle.write(text)
-    return 0
+    return write_page(output, lambda: updated_page(output, log, config))
 
 
 def main(argv):
@@ -474,14 +483,7 @@ def main(argv):
         return 2
     folder, output = argv[:2]
     config = argv[2] if len(argv) == 3 else "sweeps/crossings.toml"
-    try:
-        text = page(folder, config, os.getcwd(), chosen, burst)
-    except TableError as error:
-        print(f"crossings_table: {error}", file=sys.stderr)
-        return 1
-    with open(output, "w") as handle:
-        handle.write(text)
-    return 0
+    return write_page(output, lambda: page(folder, config, os.getcwd(), chosen, burst))
 
 
 if __name__ == "__main__":
