@@ -72,7 +72,7 @@ The efficiency fell by about 1.2 points. About half a point is the drivers' mend
 
 The sequencer testbench powers the real-number model up 300 times with EN tied high from set and seeded random register states, and stops the clock once with PUMP high after READY. READY then comes from the starting state for at most 8.25 clock periods against its bound of 9, is never high with the rail more than 20 mV below VREF after that, and falls 340.5 ns after the clock stops. No logic whose READY is a register can hold it low from the first instant, so a user who needs READY valid at power-up must hold EN low until VIN is up.
 
-In that CI run the whole of `.ci/run` took 1037 s on 8 cores with the machine to itself, against a target of 30 minutes. One converter run took 340 s at tt and 445 s at ss_cold, against a target of 4 minutes, which is missed. A later CI run of commit 239ce08, which changed only documents, signoff/pending and the wording of the characteristics page's script, gave the same values in every row, with SIGNOFF PASS on all three configurations, in 985 s, with 329 s at tt and 407 s at ss_cold for one converter run.
+In that CI run the whole of `.ci/run` took 1037 s on 8 cores with the machine to itself, against a target of 30 minutes. One converter run took 340 s at tt and 445 s at ss_cold, against a target of 4 minutes, which is missed. A later CI run of commit 239ce08, which changed only documents, signoff/pending and the wording of the characteristics page's script, gave the same values in every row, with SIGNOFF PASS on all three configurations, in 985 s, with 329 s at tt and 407 s at ss_cold for one converter run. The final CI run, of commit e2d597e, whose only further code change merges the crossings script's two page writers, gave the same values again in 1002 s.
 
 ## Records outside CI
 
