@@ -36,9 +36,9 @@ proc ring {tap contact x1 y1 x2 y2} {
 # strips (metal2 riser), gate
 set switches {
     {xs1 pfet_01v8 9 0.18 30 VIN CT G1}
-    {xs2 nfet_01v8_lvt 8 0.15 15 VOUT CT G2}
+    {xs2 nfet_01v8_lvt 8 0.15 18 VOUT CT G2}
     {xs3 nfet_01v8_lvt 7.75 0.15 24 VOUT CB G3}
-    {xs4 nfet_01v8_lvt 8 0.15 15 VSS CB G4}
+    {xs4 nfet_01v8_lvt 8 0.15 18 VSS CB G4}
 }
 set pitch 0.48
 
