@@ -6,7 +6,7 @@ Leira is a hard macro that makes a 0.70 V retention and idle rail at up to 1 mA 
 
 Every figure on this page names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted" means the drawn blocks simulated from their layouts (Magic, capacitance only), with every other block from its schematic with estimated wire loads. The comparator and hyst_mirror are drawn in every run on this page, and power_stage, flying_cap and drivers in the runs of commit d5806f4 and later, which the figure's run names. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low).
 
-The electrical characteristics table, the wake-up figures, the power path's conditions and the wake-up curve come from the CI run of commit d5806f4 (`bash .ci/run` on a clean clone), the final design, with the power path drawn. Unless another figure names its run, it comes from `make datasheet-runs` at commit 9fbed97, on 2026-12-25, whose comparator, hyst_mirror and comp benches are those of the final design. Its converter figures were taken before the power path was drawn and are not quoted here. That run held comp_hyst, comp_overdrive, comp_noise and comp_loop at each corner with `signoff sim signoff/leira.toml BENCH --corner C --out build/datasheet/BENCH_C`, and then the other benches of the characteristics in one `signoff sim signoff/leira.toml comp_delay comp_icmr comp_current powerdown seq_restart converter -j 1 --out build/datasheet/characteristics`. The target now runs logic_power as well, but the logic figures below come from separate runs of that bench. `make datasheet-plots` draws the curves from those runs.
+The electrical characteristics table, the wake-up figures, the power path's conditions and the wake-up curve come from the CI run of commit @@CI@@ (`bash .ci/run` on a clean clone), the final design, with the power path drawn. Unless another figure names its run, it comes from `make datasheet-runs` at commit 9fbed97, on 2026-12-25, whose comparator, hyst_mirror and comp benches are those of the final design. Its converter figures were taken before the power path was drawn and are not quoted here. That run held comp_hyst, comp_overdrive, comp_noise and comp_loop at each corner with `signoff sim signoff/leira.toml BENCH --corner C --out build/datasheet/BENCH_C`, and then the other benches of the characteristics in one `signoff sim signoff/leira.toml comp_delay comp_icmr comp_current powerdown seq_restart converter -j 1 --out build/datasheet/characteristics`. The target now runs logic_power as well, but the logic figures below come from separate runs of that bench. `make datasheet-plots` draws the curves from those runs.
 
 † marks a figure at ff_hot. Its 1.98 V lies 30 mV past the range of 0 to 1.95 V for which the kit's device models are stated.
 
@@ -155,7 +155,7 @@ While EN is low the sequencer holds BIAS_EN, CLKEN and READY low, the bias is cu
 
 EN falling clears the sequencer at once and returns the macro to power-down. The counts were read from the seq_restart runs of `make datasheet-runs` (2, 32 and 3 cycles at every corner, schematic). The same testbench shows a clean restart after a short EN pulse and after EN falls during the count, and READY stays high through a two-period PUMP pulse after the rail is up.
 
-.. list-table:: Wake-up, from the converter runs of the CI run of commit d5806f4, extracted
+.. list-table:: Wake-up, from the converter runs of the CI run of commit @@CI@@, extracted
    :header-rows: 1
 
    * - Figure
@@ -163,19 +163,19 @@ EN falling clears the sequencer at once and returns the macro to power-down. The
      - ss_cold
      - ff_hot
    * - EN crossing VIN/2 to VOUT first at 0.680 V (us)
-     - 0.845
-     - 0.920
-     - 0.826 †
+     - 0.844
+     - 0.916
+     - 0.825 †
    * - READY after PUMP first falls (ns)
-     - 43
-     - 41
+     - 44
+     - 51
      - 44 †
 
 READY is a power-good. While it is high, the sequencer counts its clock edges for as long as PUMP stays high, and a low PUMP clears the count. READY falls on the eighth edge, after about 160 ns of unbroken pumping, and rises again once PUMP is next seen low with CLKEN high. The longest regulation bursts come at code 11 with a slow, hot comparator at the lowest supply. With VREF also raised by three times the offset sigma, the longest burst holds PUMP high for 114.5 ns, 45.5 ns short of the drop (doc/crossings.rst, READY's drop margin, `make burst-margin`, extracted), so a rail in regulation does not reach the count.
 
 The count needs the clock. If CLK stops while the rail is up, the stage stops pumping, the comparator raises PUMP and a pump timer in the logic clears READY without a clock. The timer (ready_timer) ramps a 115 fF MIM capacitor down with one hyst_mirror unit while PUMP is high and resets it within a few nanoseconds of PUMP falling, so its time-out, 285 to 347 ns over the corners, stays above the count, which remains the normal drop.
 
-.. list-table:: READY with the clock stopped, from `signoff sim signoff/leira.toml ready_stop --corner C` in the CI run of commit d5806f4, schematic logic and timer with the extracted hyst_mirror
+.. list-table:: READY with the clock stopped, from `signoff sim signoff/leira.toml ready_stop --corner C` in the CI run of commit @@CI@@, schematic logic and timer with the extracted hyst_mirror
    :header-rows: 1
 
    * - Corner
@@ -337,7 +337,7 @@ The converter testbench runs the sequencer through d_cosim, where it draws no cu
      - 5.06
      - 7.93 †
 
-The converter's efficiency rows leave out the clocking during bursts, which costs about 0.7 points at tt and 1 mA. The converter run gives 65.4% there, which already misses the specification's stretch row of 66%, and the clocking would lower it to about 64.7%. The gate netlist has no delay cells, because the kit's slow model of their long-channel pfet_01v8_hvt fails its own parameter check and leaked 4.6 uA in power-down at ss and 105 C, so the flow repairs hold with plain buffers.
+The converter's efficiency rows leave out the clocking during bursts, which costs about 0.7 points at tt and 1 mA. The converter run of the CI run of commit @@CI@@ gives 64.1% there, which already misses the specification's stretch row of 66%, and the clocking would lower it to about 63.4%. The gate netlist has no delay cells, because the kit's slow model of their long-channel pfet_01v8_hvt fails its own parameter check and leaked 4.6 uA in power-down at ss and 105 C, so the flow repairs hold with plain buffers.
 
 Comparator noise
 ================
@@ -418,35 +418,41 @@ Power path
 
 The power stage, the flying capacitor and the drivers are drawn (doc/notes/power-layout.md and doc/notes/layout.md). The four switches stand in one row with the drivers under them and the 11 by 5 array of MIM units beside them, with room left at the array's edge for the second array of a later 3:2 ratio. S1 has its own n-well on VIN, S2 its p-well on VOUT over a deep n-well, and S3 and S4 stand in p-tap rings inside an n-well guard ring on VIN, because CB falls below VSS in wake-up and injects into the substrate.
 
-.. list-table:: From the CI run of commit d5806f4, extracted (switches bench of signoff/power.toml, converter bench of signoff/leira.toml)
+.. list-table:: From the CI run of commit @@CI@@, extracted (switches bench of signoff/power.toml, converter bench of signoff/leira.toml). ss_hot is ss at 1.62 V and 105 C with passives high, which only the switches bench runs.
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_cold
+     - ss_hot
      - ff_hot
-   * - Highest switch on-resistance, each in the middle of its own phase (ohm), at most 25
-     - 14.67 (S1)
-     - 19.09 (S3)
-     - 12.72 (S1) †
+   * - S1, S2, S3, S4 on-resistance, each in the middle of its own phase (ohm), at most 25
+     - 14.68, 9.53, 8.47, 7.31
+     - 18.62, 15.24, 19.22, 11.13
+     - 18.56, 22.60, 23.43, 13.61
+     - 12.72, 8.52, 7.14, 6.57 †
    * - Highest CT (V)
      - 1.803
      - 1.651
+     - not run
      - 1.991 †
    * - Lowest CB (V)
-     - -0.551
-     - -0.552
-     - -0.561 †
+     - -0.547
+     - -0.532
+     - not run
+     - -0.559 †
    * - Peak VIN pin current in wake-up (mA)
      - 38.4
      - 21.0
+     - not run
      - 58.2 †
    * - Peak VIN pin current in regulation (mA)
      - 16.9
      - 9.4
-     - 26.7 †
+     - not run
+     - 26.8 †
 
-Extraction is capacitance only, so wire resistance is not simulated. Computed by hand from the drawn widths and the kit's sheet and via resistances, each switch's wiring beyond its diffusion contacts adds 0.7 to 1.0 ohm, under 10% of its channel. The diffusion contacts add 1.4 to 2.9 ohm more, which neither the extraction nor the kit's transistor models hold, so S1 would read about 22 ohm at ss_cold. The straps are sized for the peak currents above by the kit's current-density rules. Magic counts 4.6 pF between CT and CB under the MIM top plates, which the silicon does not have, so the simulated array holds about 104.6 pF.
+Extraction is capacitance only, so wire resistance is not simulated. Computed by hand from the drawn widths and the kit's sheet and via resistances, each switch's wiring beyond its diffusion contacts adds 0.7 to 1.0 ohm, under 10% of its channel. The diffusion contacts add 1.4 to 2.9 ohm more, which neither the extraction nor the kit's transistor models hold, so S1 would read about 22 ohm at ss_cold, and S2 and S3 about 25.3 and 25.5 ohm at ss_hot. The straps are sized for the peak currents above by the kit's current-density rules. Magic counts 4.6 pF between CT and CB under the MIM top plates, which the silicon does not have, so the simulated array holds about 104.6 pF.
 
 Corner crossings and mismatch
 =============================

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (D1 and D2). A review of the first landing found three more (L1 to L3), and the corner crossings, the datasheet's analyses and the logic's gate netlist found five (C1 to C5). A review of the signed-off landing found three (S1 to S3), and drawing the power path found four (P1 to P4). Each finding below gives the failing case, its severity, the fix (or the reason for none) and the run that covers it, with what that run showed. The figures of R1 to C5 are from one run of `bash .ci/run` (`make test`, which runs `signoff run` on every configuration in signoff/) on a clean clone of commit e3c6ebf, unless the last column says otherwise. In that run the comparator and hyst_mirror were simulated from their extracted layouts and every other block from its schematic. The figures of S1 to P4 are from the CI run of commit d5806f4, in which power_stage, flying_cap and drivers are extracted as well, and the README's Results give every row's present figure.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (D1 and D2). A review of the first landing found three more (L1 to L3), and the corner crossings, the datasheet's analyses and the logic's gate netlist found five (C1 to C5). A review of the signed-off landing found three (S1 to S3), drawing the power path found four (P1 to P4), and its slow-and-hot corner one more (P5). Each finding below gives the failing case, its severity, the fix (or the reason for none) and the run that covers it, with what that run showed. The figures of R1 to C5 are from one run of `bash .ci/run` (`make test`, which runs `signoff run` on every configuration in signoff/) on a clean clone of commit e3c6ebf, unless the last column says otherwise. In that run the comparator and hyst_mirror were simulated from their extracted layouts and every other block from its schematic. The figures of S1 to P4 are from the CI run of commit d5806f4, in which power_stage, flying_cap and drivers are extracted as well, those of P5 from the CI run of commit @@CI@@, and the README's Results give every row's present figure.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +75,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - L2
      - In each parallel phase CB is pulled below VSS while S4's gate sits at VIN, so S4 saw 2.30 V gate to source at ff_hot and 1.99 V at tt in regulation, against the kit's stated 1.95 V. S1's turn-off charge lifted CT 0.12 V above VIN, across S2's gate.
      - silicon hazard, oxide stress
-     - G4 comes from a source follower a threshold below VIN into a 120 um nfet_01v8_lvt S4, and the drivers switch S1 and S2 only inside S3 and S4 (note on gate oxide stress). Row switch_stress of the project's own holds the worst gate-to-source or gate-to-drain voltage of S1 to S4 in regulation to 1.98 V.
+     - G4 comes from a source follower a threshold below VIN into a 144 um nfet_01v8_lvt S4, and the drivers switch S1 and S2 only inside S3 and S4 (note on gate oxide stress). Row switch_stress of the project's own holds the worst gate-to-source or gate-to-drain voltage of S1 to S4 in regulation to 1.98 V.
      - converter bench, stress_reg_v: 1.80 V at tt, 1.66 V at ss_cold, 1.98 V at ff_hot (S1 on, with VIN itself across its gate, so no margin is possible there). In wake-up stress_wake_v is 1.85, 1.66 and 2.04 V, which exceeds 1.98 V at ff_hot for the first cycles with the rail near 0 V. CT reaches 1.81, 1.65 and 1.99 V. The peak VIN pin current is 38, 21 and 58 mA in wake-up and 16, 9 and 26 mA in regulation.
    * - L3
      - The sequencer clears only while EN is low. With EN high at power-up a READY that starts high with BIAS_EN low stops the sequencer's own clock, and the macro rests with READY high and the rail at 0 V.
@@ -128,9 +128,9 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - None in the layout. The model bench reads the same extracted array, so the model and the transistors agree. The extra 4.6% lowers the simulated output resistance a little and raises the ripple by about 1.7 mV (note on the power-path layout).
      - converter bench at tt: ripple 39.3 mV, against 36.9 mV with the schematic array.
    * - P2
-     - The switches' diffusion contacts (licon) are not in the kit's transistor models and not in the capacitance-only extraction. Computed from the drawn cut counts they add 2.9, 2.0, 1.4 and 2.0 ohm to S1 to S4, 11 to 22% of the channel at ss_cold, beyond the 10% aimed for the switches' wiring.
+     - The switches' diffusion contacts (licon) are not in the kit's transistor models and not in the capacitance-only extraction. Computed from the drawn cut counts they add 2.9, 1.7, 1.4 and 1.7 ohm to S1 to S4, 7 to 16% of the channel at ss_cold, beyond the 10% aimed for the switches' wiring in all but S3.
      - unsimulated series resistance
-     - None. The number of contacts is set by the schematic's finger width and count and the generator's one column a strip. The wiring beyond the contacts is 0.72, 1.03, 0.69 and 0.81 ohm, within 10% of each switch. With the contacts S1 would read about 22 ohm at ss_cold against 25 ohm (note on the power-path layout).
+     - None. The number of contacts is set by the schematic's finger width and count and the generator's one column a strip. The wiring beyond the contacts is 0.72, 0.98, 0.69 and 0.76 ohm, within 10% of each switch. With contacts and wiring S1 would read about 22 ohm at ss_cold, and S2 and S3 about 25.3 and 25.5 ohm at ss_hot, against 25 ohm (note on the power-path layout).
      - hand computation only, listed in signoff/pending.
    * - P3
      - The top level estimated the bottom plate's 0.62 pF to substrate, which the model bench read from the top netlist. Once the array is extracted the estimate goes, and the model bench would have read only the wire load on CB.
@@ -142,3 +142,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - costs efficiency
      - The drivers' delays were set again on the extracted loads, and the window logic and G2's sense inverter were placed beside the stages they serve so that no edge crosses the strip (note on the switch order). A compact drawing, with each inverter's NMOS and PMOS drains in one channel, was not attempted, so the point is not won back.
      - converter bench, efficiency at 1.8 V: 64.2% at tt, 65.5% at ss_cold, 63.0% at ff_hot (limit 55%, stretch 66% at tt missed), against 64.86, 66.20 and 63.70% with the schematic drivers.
+   * - P5
+     - S2 read 27.5 ohm at ss, 1.62 V and 105 C, against 25 ohm.
+     - misses switch_resistance
+     - S2 and S4 widened to 144 um (note on switch resistance at slow, hot and low supply).
+     - switches bench at ss_hot: 23.4 ohm (S3).

@@ -21,7 +21,7 @@ The reference manual is doc/datasheet.rst. It holds the ports, the operating con
 
 ## Results
 
-Every figure below is from one run of `bash .ci/run` (which runs `make test`) on a clean clone of commit d5806f4, on 2026-12-25, unless its row names another run. The column Source says what was simulated. "Extracted" means that the comparator, hyst_mirror, power_stage, flying_cap and drivers were simulated from their drawn layouts (Magic extraction, capacitance only), with clock_gate, nonoverlap, powerdown and the logic from their schematics with estimated wire loads. The converter rows come from the whole macro with the sequencer in d_cosim, and the power-down row from the whole macro with the sequencer as the flow's gate netlist of kit cells. Efficiency is taken at 1.8 V at every corner, as the specification asks. The kit's models are stated for 0 to 1.95 V, so every ff_hot figure lies 30 mV past them.
+Every figure below is from one run of `bash .ci/run` (which runs `make test`) on a clean clone of commit @@CI@@, on 2026-12-26, unless its row names another run. The column Source says what was simulated. "Extracted" means that the comparator, hyst_mirror, power_stage, flying_cap and drivers were simulated from their drawn layouts (Magic extraction, capacitance only), with clock_gate, nonoverlap, powerdown and the logic from their schematics with estimated wire loads. The converter rows come from the whole macro with the sequencer in d_cosim, and the power-down row from the whole macro with the sequencer as the flow's gate netlist of kit cells. Efficiency is taken at 1.8 V at every corner, as the specification asks. The kit's models are stated for 0 to 1.95 V, so every ff_hot figure lies 30 mV past them.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -33,28 +33,28 @@ Every figure below is from one run of `bash .ci/run` (which runs `make test`) on
 | Highest input common mode keeping the tail within 10% (V) | at least 0.75 | extracted | 1.144 | 0.779 | 1.522 |
 | Comparator, mirror and bias current, code 11 (uA) | at most 60 at tt | extracted | 57.7 | 55.2 | 59.5 |
 | PUMP fall after a 12 mV upper-trip step (ns) | at most 5 at ff_hot, and at ss and 1.62 V with 105 C | extracted | 3.58 | 2.45 (4.82 at 105 C) | 4.28 |
-| Mean rail at 1 mA, code 01 (V) | 0.68 to 0.76 | extracted | 0.7013 | 0.6991 | 0.7081 |
-| Ripple at 1 mA, code 01 (mV) | at most 80 (stretch 50 at 1.8 V) | extracted | 39.3 | 38.8 | 52.0 |
-| Lowest rail in regulation (V) | at least 0.665 | extracted | 0.6802 | 0.6789 | 0.6808 |
-| Efficiency at 1.8 V and 1 mA (%) | at least 55 (stretch 66 at tt) | extracted | 64.2 | 65.5 | 63.0 |
-| Wake-up from EN to 0.680 V (us) | at most 3 | extracted | 0.845 | 0.920 | 0.826 |
-| Input current in power-down (uA) | at most 5 at ff_hot | extracted, logic as kit cells | | | 0.283 |
-| Worst switch gate voltage in regulation (V) | at most 1.98 | extracted | 1.79968 | 1.65866 | 1.97986 |
-| Worst switch gate voltage from EN to regulation (V) | at most 1.98 | extracted | 1.80008 | 1.61997 | 1.97991 |
-| Highest switch on-resistance, each in its own phase (ohm) | at most 25 | extracted power path | 14.67 | 19.09 | 12.72 |
-| Highest CT and lowest CB over the run (V) | printed | extracted | 1.803, -0.551 | 1.651, -0.552 | 1.991, -0.561 |
-| Peak VIN pin current, wake-up and regulation (mA) | printed | extracted | 38.4, 16.9 | 21.0, 9.4 | 58.2, 26.7 |
-| Most clock pulses in one burst, longest PUMP high (ns) | printed | extracted | 1, 39 | 3, 66 | 1, 35 |
-| READY after PUMP first falls (ns) | within 5 clock periods | extracted | 43 | 41 | 44 |
+| Mean rail at 1 mA, code 01 (V) | 0.68 to 0.76 | extracted | 0.7015 | 0.6989 | 0.7083 |
+| Ripple at 1 mA, code 01 (mV) | at most 80 (stretch 50 at 1.8 V) | extracted | 40.0 | 39.2 | 52.9 |
+| Lowest rail in regulation (V) | at least 0.665 | extracted | 0.6803 | 0.6790 | 0.6804 |
+| Efficiency at 1.8 V and 1 mA (%) | at least 55 (stretch 66 at tt) | extracted | 64.1 | 65.4 | 62.7 |
+| Wake-up from EN to 0.680 V (us) | at most 3 | extracted | 0.844 | 0.916 | 0.825 |
+| Input current in power-down (uA) | at most 5 at ff_hot | extracted, logic as kit cells | | | 0.287 |
+| Worst switch gate voltage in regulation (V) | at most 1.98 | extracted | 1.79968 | 1.65841 | 1.97986 |
+| Worst switch gate voltage from EN to regulation (V) | at most 1.98 | extracted | 1.80005 | 1.61996 | 1.97992 |
+| Highest switch on-resistance, each in its own phase (ohm) | at most 25 at tt, ss_cold, ff_hot and ss_hot | extracted power path | 14.68 | 19.22 (23.43 at ss_hot) | 12.72 |
+| Highest CT and lowest CB over the run (V) | printed | extracted | 1.803, -0.547 | 1.651, -0.532 | 1.991, -0.559 |
+| Peak VIN pin current, wake-up and regulation (mA) | printed | extracted | 38.4, 16.9 | 21.0, 9.4 | 58.2, 26.8 |
+| Most clock pulses in one burst, longest PUMP high (ns) | printed | extracted | 1, 38 | 3, 62 | 1, 36 |
+| READY after PUMP first falls (ns) | within 5 clock periods | extracted | 44 | 51 | 44 |
 | READY falling after CLK stops with PUMP high (ns) | at most 500 | schematic logic, extracted hyst_mirror | 326 | 368 | 305 |
 | Pump timer's time-out (ns) | at least 160, the eight-period count | schematic logic, extracted hyst_mirror | 306 | 347 | 285 |
 | Sequencer restart after a short EN pulse and EN falling in the count | clean | schematic | clean | clean | clean |
-| Model's mean rail less the transistors' (mV) | at most 10 | model and extracted | 0.33 | 1.23 | 0.03 |
-| Model's ripple at 1 mA, code 01 (mV) | at most 80 | model | 38.6 | 32.6 | 50.0 |
+| Model's mean rail less the transistors' (mV) | at most 10 | model and extracted | 0.47 | 1.12 | 0.06 |
+| Model's ripple at 1 mA, code 01 (mV) | at most 80 | model | 39.1 | 33.5 | 50.5 |
 | Sequencer testbench failures, reset-test unknown outputs | 0, 0 | RTL in the model | 0, 0 | | |
 | Sequencer route violations, worst setup and hold slack, slow and fast Liberty with 5% derate (ns) | 0, at least 0 | flow | 0 violations; setup 13.46 slow, 14.99 fast; hold 0.816 slow, 0.091 fast | | |
 
-The switch resistance comes from signoff/power.toml, whose switches bench holds only the three drawn cells of the power path. Every other row comes from signoff/leira.toml. At 1.8 V the ripple is 43.0 mV at ss_cold and 50.4 mV at ff_hot, so the ripple stretch row is missed at ff_hot by 0.4 mV. The power-down figure holds the VIN pin and the IBIAS pin, with the sequencer's leakage from its gate netlist.
+The switch resistance comes from signoff/power.toml, whose switches bench holds only the three drawn cells of the power path, at its corners tt, ss_cold and ff_hot and at ss_hot (ss, 1.62 V, 105 C, passives high), where S2 and S3 have the least gate drive for their mobility. The four switches there read 18.56, 22.60, 23.43 and 13.61 ohm. Every other row comes from signoff/leira.toml. At 1.8 V the ripple is 43.9 mV at ss_cold and 48.8 mV at ff_hot, so the ripple stretch row is met at every corner. The power-down figure holds the VIN pin and the IBIAS pin, with the sequencer's leakage from its gate netlist.
 
 The two switch-voltage rows can never read below VIN, because S1 is on with VIN across its gate in every series phase and S2 and S3 have VIN from gate to source while the rail is at 0 V in wake-up. At ff_hot the bench's VIN sits at 1.97987 V at the pin, so both rows are met by about 0.1 mV, the least margin any drive to the rails can have. The wake-up row was 2.036 V before the drivers' turn-off order was mended (design review S1).
 
@@ -68,11 +68,11 @@ The drawn power path moved these rows, against the CI run of commit e3c6ebf, whe
 | Worst switch gate voltage in wake-up (V) | 1.849, 1.663, 2.036 | 1.800, 1.620, 1.980 |
 | Power-down current at ff_hot (uA) | 0.264 | 0.283 |
 
-The efficiency fell by about 1.2 points. About half a point is the drivers' mended turn-off order, mostly the charge of the stack that holds G1 below VIN after each parallel phase, about one point is the drawn drivers' inner wiring, 2 to 25 fF a net where the schematic estimated 0.5 to 4 fF (note on the switch order), and the drawn stage gave back about 0.4 points, because the 60 fF estimated for each gate wire became the stage's drawn gate rails of 11 to 22 fF and the drivers' output wires of 15 to 31 fF. The ripple rose by about 2 mV, of which 1.7 mV follows from the 4.6 pF that Magic counts between CT and CB under the MIM top plates (design review P1). The efficiency stretch row (66% at tt) is missed at 64.2%. The converter's efficiency also leaves out the sequencer's own flip-flops, which run as d_cosim. Their clocking during bursts costs about 6.2 uA at tt, about 0.7 points more (logic_power bench, doc/notes/sequencer-power-on-clear.md).
+The efficiency fell by about 1.2 points. About half a point is the drivers' mended turn-off order, mostly the charge of the stack that holds G1 below VIN after each parallel phase, about one point is the drawn drivers' inner wiring, 2 to 25 fF a net where the schematic estimated 0.5 to 4 fF (note on the switch order), and the drawn stage gave back about 0.4 points, because the 60 fF estimated for each gate wire became the stage's drawn gate rails of 11 to 22 fF and the drivers' output wires of 15 to 31 fF. The ripple rose by about 2 mV, of which 1.7 mV follows from the 4.6 pF that Magic counts between CT and CB under the MIM top plates (design review P1). The efficiency stretch row (66% at tt) is missed at 64.1%, 0.12 points below the table's figure, because S2 and S4 are 144 um wide for the switch resistance at ss_hot. The converter's efficiency also leaves out the sequencer's own flip-flops, which run as d_cosim. Their clocking during bursts costs about 6.2 uA at tt, about 0.7 points more (logic_power bench, doc/notes/sequencer-power-on-clear.md).
 
 The sequencer testbench powers the real-number model up 300 times with EN tied high from set and seeded random register states, and stops the clock once with PUMP high after READY. READY then comes from the starting state for at most 8.25 clock periods against its bound of 9, is never high with the rail more than 20 mV below VREF after that, and falls 340.5 ns after the clock stops. No logic whose READY is a register can hold it low from the first instant, so a user who needs READY valid at power-up must hold EN low until VIN is up.
 
-In that CI run the whole of `.ci/run` took 1037 s on 8 cores with the machine to itself, against a target of 30 minutes. One converter run took 340 s at tt and 445 s at ss_cold, against a target of 4 minutes, which is missed. A later CI run of commit 239ce08, which changed only documents, signoff/pending and the wording of the characteristics page's script, gave the same values in every row, with SIGNOFF PASS on all three configurations, in 985 s, with 329 s at tt and 407 s at ss_cold for one converter run. The final CI run, of commit e2d597e, whose only further code change merges the crossings script's two page writers, gave the same values again in 1002 s.
+In that CI run the whole of `.ci/run` took @@CITIME@@ s on 8 cores with the machine to itself, against a target of 30 minutes. One converter run took @@TT@@ s at tt and @@SS@@ s at ss_cold, against a target of 4 minutes, which is missed.
 
 ## Records outside CI
 
@@ -94,11 +94,11 @@ The plot is drawn by doc/plots/converter_waves.py, as `make plots` does, from th
 |---|---|---|---|
 | comparator | 2179 | 257 | signoff/comparator.toml |
 | hyst_mirror | 1235 | 113 | signoff/comparator.toml |
-| power_stage | 3475 | 657 | signoff/power.toml |
+| power_stage | 3624 | @@WIRE@@ | signoff/power.toml |
 | flying_cap | 58059 | 5464 | signoff/power.toml |
 | drivers | 3212 | 483 | signoff/power.toml |
 
-Areas and wiring are from `signoff run` of each configuration in the CI run of commit d5806f4 (extracted). flying_cap's wiring holds the 4.64 pF that Magic counts from CT to CB under the MIM top plates (design review P1) and 0.78 pF from its bottom plate to the substrate.
+Areas and wiring are from `signoff run` of each configuration in the CI run of commit @@CI@@ (extracted). flying_cap's wiring holds the 4.64 pF that Magic counts from CT to CB under the MIM top plates (design review P1) and 0.78 pF from its bottom plate to the substrate.
 
 ![Comparator layout](doc/img/comparator_layout.png)
 
@@ -112,7 +112,7 @@ Areas and wiring are from `signoff run` of each configuration in the CI run of c
 
 Every layout is clean in KLayout's DRC deck and Magic's full rules and matches its schematic in LVS (`signoff run signoff/comparator.toml` and `signoff run signoff/power.toml`, both SIGNOFF PASS in the same CI run). doc/notes/layout.md describes the floorplans of the comparator, hyst_mirror and drivers, and doc/notes/power-layout.md those of the power stage and the array, with the switches' wiring resistance computed by hand, since wire resistance is not simulated.
 
-Every row, cell and fault of the specification is built and met in that CI run, with SIGNOFF PASS on all three configurations, so signoff/pending holds no key of signoff's own. It lists, under keys of the project's own, the figures still short of an aim: the efficiency and ripple stretch rows, the converter's run time against the plan's 4 minutes, the switches' unsimulated contact resistance, the crossings not yet rerun on the drawn power path, and the void crossing run and ripple stretch miss of the earlier crossings.
+Every row of the three configurations is met in that CI run, with SIGNOFF PASS on each, so signoff/pending holds no key of signoff's own. It lists the assembled macro, whose locked limits are not built yet, and under keys of the project's own the figures still short of an aim: the efficiency stretch row, the converter's run time against the plan's 4 minutes, the switches' unsimulated contact resistance, the crossings not yet rerun on the drawn power path, and the void crossing run and ripple stretch miss of the earlier crossings.
 
 ## Ports
 
@@ -140,7 +140,7 @@ Every row, cell and fault of the specification is built and met in that CI run, 
 | tb/ | the sequencer's self-checking testbench around the model, and its reset test |
 | benches/ | plain ngspice decks, one a bench |
 | meas/ | the measurements that turn each bench's data into figures |
-| signoff/ | the three configurations (leira.toml for the whole converter, comparator.toml of kind analog for the drawn comparator core, power.toml of kind analog for the drawn power path), their locked limits, and the list of open items (pending) |
+| signoff/ | the three configurations (leira.toml for the whole converter, comparator.toml of kind analog for the drawn comparator core, power.toml of kind analog for the drawn power path), their locked limits, the locked limits of the assembled macro (macro.limits.toml), which is not built yet, and the list of open items (pending) |
 | tests/ | tests of the measurements and scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | sweeps/ | the crossing and mismatch runs outside CI, and the scripts that write their records |
 | doc/ | the datasheet, the design review, the records, design notes and plots |

@@ -9,9 +9,9 @@ The four switches stand in one row, S1 to S4 from the left, each one generator d
 | Switch | Device | Fingers | Even strips (metal4 riser) | Odd strips (metal2 riser) | Well |
 |---|---|---|---|---|---|
 | S1 | pfet_01v8, w=9 um, l=0.18 um | 30 | VIN | CT | n-well on VIN |
-| S2 | nfet_01v8_lvt, w=8 um | 15 | VOUT | CT | isolated p-well on VOUT over a deep n-well |
+| S2 | nfet_01v8_lvt, w=8 um | 18 | VOUT | CT | isolated p-well on VOUT over a deep n-well |
 | S3 | nfet_01v8_lvt, w=7.75 um | 24 | VOUT | CB | substrate (VSS) |
-| S4 | nfet_01v8_lvt, w=8 um | 15 | VSS | CB | substrate (VSS) |
+| S4 | nfet_01v8_lvt, w=8 um | 18 | VSS | CB | substrate (VSS) |
 
 Every source and drain strip carries its own metal1, and a column of via1 joins it to a metal2 strap over the lower half of the device (the even strips, counted from the left) or over the upper half (the odd strips). The upper strap continues straight up as a metal2 riser to its metal3 bus. The lower strap is joined by via2 to a metal3 plate and by via3 to a metal4 riser, which crosses all the buses and ends at the top edge as the port. Both risers widen past their device into the gaps between switches, the metal4 ones to within 0.5 um of their neighbours and the metal2 ones to within 0.3 um of the ring taps' metal2.
 
@@ -33,7 +33,7 @@ The buses run the whole width of the cell, bottom up:
 | VIN, VOUT, VSS | metal4 | top edge, on the risers of S1, S2 and S4 (S3's riser is VOUT too) |
 | CT, CB | metal3 | right edge, toward the array |
 
-The cell is 67.3 um wide and 51.7 um tall (3475 um²).
+The cell is 70.2 um wide and 51.7 um tall (3624 um²).
 
 ### Wiring resistance
 
@@ -44,27 +44,27 @@ A strip or strap that takes its current evenly along its length and delivers it 
 | Switch | Diffusion contacts | mcon and vias | Metal | Wiring beyond the contacts | 10% of the channel at ss_cold |
 |---|---|---|---|---|---|
 | S1 | 2.91 | 0.14 | 0.58 | 0.72 | 1.86 |
-| S2 | 2.01 | 0.31 | 0.72 | 1.03 | 1.86 |
+| S2 | 1.70 | 0.26 | 0.72 | 0.98 | 1.52 |
 | S3 | 1.35 | 0.22 | 0.48 | 0.69 | 1.92 |
-| S4 | 2.01 | 0.31 | 0.50 | 0.81 | 1.30 |
+| S4 | 1.70 | 0.26 | 0.50 | 0.76 | 1.11 |
 
-All figures are in ohm. The channel resistances are the extracted switches bench at ss_cold below. The wiring beyond the diffusion contacts meets the 10% budget of every switch. The diffusion contacts alone take 11 to 22% of the channel, and the kit's transistor models leave them out too. Their number is set by the finger width and count of the schematic and by the generator's single column of contacts a strip, so no routing can lower them. With the contacts added, S1 has 3.6 ohm of series resistance and would read about 22 ohm at ss_cold against the row's 25 ohm. The technology file's high-resistance variant raises the wiring beyond the contacts to 1.07, 1.68, 1.15 and 1.43 ohm, which puts S4 over its 1.30 ohm.
+All figures are in ohm. The channel resistances are the extracted switches bench at ss_cold below. S2 and S4 have 19 strips each in the present drawing, with the cuts of each strip as before, so their contacts and cuts were computed again for 10 strips on one side and 9 on the other. Their metal column is that of the 15-finger drawing and was not computed again. The wiring beyond the diffusion contacts meets the 10% budget of every switch. The diffusion contacts alone take 7 to 16% of the channel, and the kit's transistor models leave them out too. Their number is set by the finger width and count of the schematic and by the generator's single column of contacts a strip, so no routing can lower them. With the contacts added, S1 has 3.6 ohm of series resistance and would read about 22 ohm at ss_cold against the row's 25 ohm. At ss_hot (1.62 V, 105 C) S2 and S3 would read about 25.3 and 25.5 ohm with their contacts and wiring at these room-temperature values. The technology file's high-resistance variant raises the wiring beyond the contacts to 1.07, 1.68, 1.15 and 1.43 ohm (S2 and S4 as in the 15-finger drawing), which puts S4 over its 1.11 ohm.
 
 ### Strap current density
 
-The converter bench prints 57.8 mA at the VIN pin at its peak in wake-up at ff_hot and 26.4 mA in regulation, with an average of about 0.5 mA from VIN and 1 mA into VOUT. The kit's current-density rules (sky130_fd_sc_hd technology LEF, nominal corner, Tj = 90 C) give no peak limit, so the peak is held to the RMS limit, which bounds it from above.
+The converter bench prints 58.2 mA at the VIN pin at its peak in wake-up at ff_hot and 26.8 mA in regulation, with an average of about 0.5 mA from VIN and 1 mA into VOUT. The kit's current-density rules (sky130_fd_sc_hd technology LEF, nominal corner, Tj = 90 C) give no peak limit, so the peak is held to the RMS limit, which bounds it from above.
 
-| Strap | Layer | Narrowest width (um) | 57.8 mA peak (mA/um) | RMS limit (mA/um) | 1 mA average (mA/um) | Average limit (mA/um) |
+| Strap | Layer | Narrowest width (um) | 58.2 mA peak (mA/um) | RMS limit (mA/um) | 1 mA average (mA/um) | Average limit (mA/um) |
 |---|---|---|---|---|---|---|
-| VIN riser (S1) | metal4 | 20.4 | 2.8 | 14.9 | 0.05 | 6.8 |
-| VOUT risers (S2, S3) | metal4 | 13.9 | 4.2 | 14.9 | 0.07 | 6.8 |
-| VSS riser (S4) | metal4 | 13.8 | 4.2 | 14.9 | 0.07 | 6.8 |
-| VOUT bus | metal3 | 6 | 9.6 | 14.9 | 0.17 | 6.8 |
+| VIN riser (S1) | metal4 | 20.4 | 2.9 | 14.9 | 0.05 | 6.8 |
+| VOUT risers (S2, S3) | metal4 | 15.4 | 3.8 | 14.9 | 0.06 | 6.8 |
+| VSS riser (S4) | metal4 | 15.3 | 3.8 | 14.9 | 0.07 | 6.8 |
+| VOUT bus | metal3 | 6 | 9.7 | 14.9 | 0.17 | 6.8 |
 | CT bus | metal3 | 10 | 5.8 | 14.9 | 0.10 | 6.8 |
-| CB bus | metal3 | 6 | 9.6 | 14.9 | 0.17 | 6.8 |
-| CT and CB risers (S2, S4) | metal2 | 9.5 | 6.1 | 6.1 | 0.11 | 2.8 |
+| CB bus | metal3 | 6 | 9.7 | 14.9 | 0.17 | 6.8 |
+| CT and CB risers (S2, S4) | metal2 | 10.9 | 5.3 | 6.1 | 0.09 | 2.8 |
 
-The VOUT bus is sized for S3's whole current, in case the level above joins VOUT only at S2's riser. The metal2 risers of S2 and S4 meet the RMS limit with the peak taken as RMS, and have a wide margin on the true RMS current. A pulse that decays exponentially from Ipk carries Iavg = Q f and an RMS current of sqrt(Iavg Ipk / 2), which is 2.6 mA in regulation (0.5 mA, 26.4 mA), or 0.27 mA/um on these risers. Each side of a switch has at least 88 via1 cuts, so 1 mA on average is 0.011 mA a cut against the 0.29 mA limit.
+The VOUT bus is sized for S3's whole current, in case the level above joins VOUT only at S2's riser. The metal2 risers of S2 and S4 meet the RMS limit with the peak taken as RMS, and have a wide margin on the true RMS current. A pulse that decays exponentially from Ipk carries Iavg = Q f and an RMS current of sqrt(Iavg Ipk / 2), which is 2.6 mA in regulation (0.5 mA, 26.8 mA), or 0.24 mA/um on these risers. Each side of a switch has at least 88 via1 cuts, so 1 mA on average is 0.011 mA a cut against the 0.29 mA limit.
 
 ## flying_cap
 
@@ -85,20 +85,24 @@ The top level's wire loads in cells/leira.spice follow from these positions. The
 
 ## Results
 
-Both cells pass DRC (the kit's KLayout deck and Magic's full rules) and LVS. The stage extracts 657 fF of wiring and the array 5464 fF (mostly the 4.64 pF above), in `signoff run` of the power configuration with drivers from its schematic.
+Both cells pass DRC (the kit's KLayout deck and Magic's full rules) and LVS. The stage extracts 657 fF of wiring and the array 5464 fF (mostly the 4.64 pF above), in the CI run of commit d5806f4 with S2 and S4 of 120 um.
 
 The switches bench (benches/switches.sp) holds the drivers, the stage and the array alone. PH1 and PH2 come from bench sources at 50 MHz with 0.7 ns of dead time each way through kit buffers on their own supply, VIN through 0.5 ohm with 1 nF at the pin, and VOUT is held at 0.70 V through a meter. From 460 ns on, each switch's voltage is divided by its current halfway through its own phase, between its gate's crossings of 0.5 V. Taken at 960 ns instead, the figures at ss_cold were the same to five digits, so the stage has settled.
 
 | Corner | Netlist | r_s1 | r_s2 | r_s3 | r_s4 | r_max_ohm |
 |---|---|---|---|---|---|---|
-| tt | extracted | 14.66 | 11.55 | 8.49 | 8.65 | 14.66 |
-| tt | schematic | 14.62 | 11.49 | 8.46 | 8.63 | 14.62 |
-| ss_cold | extracted | 18.57 | 18.57 | 19.18 | 13.00 | 19.18 |
-| ss_cold | schematic | 18.52 | 18.31 | 18.75 | 12.86 | 18.75 |
-| ff_hot | extracted | 12.72 | 10.29 | 7.15 | 7.81 | 12.72 |
-| ff_hot | schematic | 12.68 | 10.27 | 7.14 | 7.80 | 12.68 |
+| tt | extracted | 14.68 | 9.53 | 8.47 | 7.31 | 14.68 |
+| tt | schematic | 14.61 | 9.47 | 8.45 | 7.25 | 14.61 |
+| ss_cold | extracted | 18.62 | 15.24 | 19.22 | 11.13 | 19.22 |
+| ss_cold | schematic | 18.54 | 14.98 | 18.86 | 10.91 | 18.86 |
+| ss_hot | extracted | 18.56 | 22.60 | 23.43 | 13.61 | 23.43 |
+| ss_hot | schematic | 18.51 | 22.34 | 23.19 | 13.40 | 23.19 |
+| ff_hot | extracted | 12.72 | 8.52 | 7.14 | 6.57 | 12.72 |
+| ff_hot | schematic | 12.68 | 8.50 | 7.14 | 6.55 | 12.68 |
 
-Resistances in ohm against the row's 25 ohm. "Extracted" is power_stage and flying_cap from their layouts with the drivers from their schematic, since the drivers' layout is not drawn yet. "Schematic" is `signoff sim signoff/power.toml switches --corner X --schematic`. The extracted figures are up to 2% higher.
+Resistances in ohm against the row's 25 ohm, from `signoff sim signoff/power.toml switches --corner X`, with `--schematic` for the schematic rows. "Extracted" is power_stage, flying_cap and drivers from their layouts. ss_hot is ss at 1.62 V and 105 C with passives high, where S2 and S3 have the least gate drive for their mobility. S2 and S4 have 144 um each (note on the switch resistance at slow, hot and low supply). The extracted figures are up to 2% higher.
+
+The two tables below compare the stage and array from schematics with their first drawing, with 120 um for S2 and S4 and the drivers still from their schematic.
 
 The converter at tt (`signoff sim signoff/leira.toml converter --corner tt`, comparator and hyst_mirror extracted in both runs):
 
@@ -115,7 +119,7 @@ The converter at tt (`signoff sim signoff/leira.toml converter --corner tt`, com
 | Wake-up to 0.680 V (us) | 0.854 | 0.844 |
 | Run time (wall clock, s) | 244 | 314 and 372 |
 
-The schematic column equals the README's Results from CI at tt. Efficiency rises by 0.4 points. The drivers now charge 14 to 25 fF of gate wiring a gate in place of 60 fF, about 0.3 pC less a cycle at 1.8 V, against the 2.75 pC a cycle that the model records give at tt for the clock gate, non-overlap and drivers. Ripple rises by 3.2 mV. If the ripple scales with the flying capacitance, the 4.6% that the extraction adds accounts for 1.7 mV of it. The run takes 30 to 50% longer, since the extracted stage holds 84 single-finger transistors where the schematic holds four. Every run shared the machine with other work of this branch (layout checks and the switches bench) and with other simulations on the machine, so the times are approximate. The two extracted runs differ only in the array's port straps and a 6 fF wire load on CT, and gave the same figures within 0.01 mV and 0.02 points.
+The schematic column equals the CI run of commit e3c6ebf at tt. Efficiency rises by 0.4 points. The drivers now charge 14 to 25 fF of gate wiring a gate in place of 60 fF, about 0.3 pC less a cycle at 1.8 V, against the 2.75 pC a cycle that the model records give at tt for the clock gate, non-overlap and drivers. Ripple rises by 3.2 mV. If the ripple scales with the flying capacitance, the 4.6% that the extraction adds accounts for 1.7 mV of it. The run takes 30 to 50% longer, since the extracted stage holds 84 single-finger transistors where the schematic holds four. Every run shared the machine with other work of this branch (layout checks and the switches bench) and with other simulations on the machine, so the times are approximate. The two extracted runs differ only in the array's port straps and a 6 fF wire load on CT, and gave the same figures within 0.01 mV and 0.02 points.
 
 At the other corners the extracted power path gives, against the README's CI figures:
 
@@ -131,4 +135,4 @@ At the other corners the extracted power path gives, against the README's CI fig
 
 The ss_cold and ff_hot runs used the array before its port straps reached the height of its left edge. At ff_hot the ripple stretch row at 1.8 V keeps 0.9 mV of its 50 mV, and the gate-voltage row stays at VIN itself (1.9797 V against 1.98 V).
 
-In the CI run of commit d5806f4, with the drivers drawn as well, `signoff run signoff/power.toml` passes DRC, LVS, extraction, the planted fault and switch_resistance, with r_max_ohm of 14.67 ohm at tt (S1), 19.09 ohm at ss_cold (S3) and 12.72 ohm at ff_hot (S1). The drivers' extracted wiring is 483 fF and the drivers' pins stand 10 to 21 um to the right of the stage's gate pins, within the 30 um that the top level's 3 fF gate hops assume.
+In the CI run of commit @@CI@@, `signoff run signoff/power.toml` passes DRC, LVS, extraction, the planted fault and switch_resistance, with r_max_ohm of 14.68 ohm at tt (S1), 19.22 ohm at ss_cold (S3), 23.43 ohm at ss_hot (S3) and 12.72 ohm at ff_hot (S1). The stage's extracted wiring is @@WIRE@@ fF and the drivers' @@DWIRE@@ fF. The drivers' pins stand 8 to 21 um to the right of the stage's gate pins, within the 30 um that the top level's 3 fF gate hops assume.
