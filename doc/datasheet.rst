@@ -195,6 +195,8 @@ The count needs the clock. If CLK stops while the rail is up, the stage stops pu
      - 305.0
      - 500
 
+The testbench raises PUMP a fixed 20 ns after the last CLK edge, so READY's fall in the table counts from a PUMP that rises then. In the converter PUMP rises only once the rail has fallen from where the clock left it to its lower trip, so READY falls later than the table gives by the time of that fall, which is longest at code 11.
+
 Regulation
 ----------
 
@@ -227,7 +229,7 @@ With the rail above its lower trip PUMP is low, the clock gate passes no cycle a
 Power-up with EN tied high
 --------------------------
 
-The sequencer's registers clear only while EN is low, so with EN tied high they power up in any state. Each output is held low unless the stage before it agrees, and the sequencer recovers from every starting state. A start with every register in its final state (bias on, count full, CLKEN and READY high) and the rail at 0 V is caught by the power-good count. READY can then be high with the rail down for at most 9 sequencer clock periods (180 ns), that is the comparator's first decision within one period of power-up and the eight periods of pumping. A system that needs READY valid from the first instant must hold EN low until VIN is up.
+The sequencer's registers clear only while EN is low, so with EN tied high they power up in any state. Each output is held low unless the stage before it agrees, and the sequencer recovers from every starting state. A start with every register in its final state (bias on, count full, CLKEN and READY high) and the rail at 0 V is caught by the power-good count. With VIN already within its operating range at power-up, READY can then be high with the rail down for at most 9 sequencer clock periods (180 ns), that is the comparator's first decision within one period of power-up and the eight periods of pumping. With EN tied high and VIN ramping up slowly, READY can rise before the comparator works and stay high with the rail at 0 V for longer than this bound, the longer the slower the ramp (ramps of 5 us and 10 us fail it). A system that needs READY valid from the first instant must hold EN low until VIN is up.
 
 The testbench seq_bench runs the real-number model with the sequencer's RTL and powers the macro up 300 times with EN high, from 8 chosen and 292 seeded random states of the registers and of the latch of the sequencer's clock gate. In the sign-off run at commit 8f75828 (`signoff run signoff/leira.toml`, model) it gave no failure, a longest wrong READY of 8.25 periods, and READY up at most 970 ns after power-up.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (D1 and D2). A review of the first landing found three more (L1 to L3), and the corner crossings, the datasheet's analyses and the logic's gate netlist found five (C1 to C5). A review of the signed-off landing found three (S1 to S3), drawing the power path found four (P1 to P4), and its slow-and-hot corner one more (P5). Each finding below gives the failing case, its severity, the fix (or the reason for none) and the run that covers it, with what that run showed. The figures of R1 to C5 are from one run of `bash .ci/run` (`make test`, which runs `signoff run` on every configuration in signoff/) on a clean clone of commit e3c6ebf, unless the last column says otherwise. In that run the comparator and hyst_mirror were simulated from their extracted layouts and every other block from its schematic. The figures of S1 to P4 are from the CI run of commit d5806f4, in which power_stage, flying_cap and drivers are extracted as well, those of P5 from the CI run of commit @@CI@@, and the README's Results give every row's present figure.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (D1 and D2). A review of the first landing found three more (L1 to L3), and the corner crossings, the datasheet's analyses and the logic's gate netlist found five (C1 to C5). A review of the signed-off landing found three (S1 to S3) and a later check of the datasheet against converter runs one more (S4), drawing the power path found four (P1 to P4), and its slow-and-hot corner one more (P5). Each finding below gives the failing case, its severity, the fix (or the reason for none) and the run that covers it, with what that run showed. The figures of R1 to C5 are from one run of `bash .ci/run` (`make test`, which runs `signoff run` on every configuration in signoff/) on a clean clone of commit e3c6ebf, unless the last column says otherwise. In that run the comparator and hyst_mirror were simulated from their extracted layouts and every other block from its schematic. The figures of S1 to P4 are from the CI run of commit d5806f4, in which power_stage, flying_cap and drivers are extracted as well, those of P5 from the CI run of commit @@CI@@, and the README's Results give every row's present figure.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - risks a false power-fail
      - None in the circuit. The margin is recorded with VREF raised by 7.47 mV, three times the 200-sample offset sigma, and the datasheet quotes it.
      - `make burst-margin` outside CI (doc/crossings.rst, READY's drop margin): with VREF raised by 7.47 mV at code 11, ss, 1.62 V and 105 C, on the extracted comparator, hyst_mirror and power path at commit 2d0e772, the longest burst holds PUMP high for 114.5 ns (5 pulses), 45.5 ns (2.3 periods) short of READY's drop, and READY stays high. The pump timer's shortest time-out, 285 ns at ff_hot, lies well beyond it.
+   * - S4
+     - The datasheet bounded READY at power-up with EN high on any VIN ramp, and timed its clock-stop fall from a PUMP raised 20 ns after the last edge.
+     - statement too wide
+     - Both narrowed, datasheet and README.
+     - none, documents only.
    * - P1
      - Magic extracts 4.64 pF from CT to CB beside the 55 MIM devices, the overlap of metal4 over metal3 counted under every top plate, although the MIM top plate lies between the two metals at CT's potential. The simulated array holds about 104.6 pF where the silicon holds 100 pF.
      - extraction artifact, small

@@ -46,7 +46,7 @@ Every figure below is from one run of `bash .ci/run` (which runs `make test`) on
 | Peak VIN pin current, wake-up and regulation (mA) | printed | extracted | 38.4, 16.9 | 21.0, 9.4 | 58.2, 26.8 |
 | Most clock pulses in one burst, longest PUMP high (ns) | printed | extracted | 1, 38 | 3, 62 | 1, 36 |
 | READY after PUMP first falls (ns) | within 5 clock periods | extracted | 44 | 51 | 44 |
-| READY falling after CLK stops with PUMP high (ns) | at most 500 | schematic logic, extracted hyst_mirror | 326 | 368 | 305 |
+| READY falling after the last CLK edge, with PUMP raised 20 ns after it (ns) | at most 500 | schematic logic, extracted hyst_mirror | 326 | 368 | 305 |
 | Pump timer's time-out (ns) | at least 160, the eight-period count | schematic logic, extracted hyst_mirror | 306 | 347 | 285 |
 | Sequencer restart after a short EN pulse and EN falling in the count | clean | schematic | clean | clean | clean |
 | Model's mean rail less the transistors' (mV) | at most 10 | model and extracted | 0.47 | 1.12 | 0.06 |
@@ -55,6 +55,8 @@ Every figure below is from one run of `bash .ci/run` (which runs `make test`) on
 | Sequencer route violations, worst setup and hold slack, slow and fast Liberty with 5% derate (ns) | 0, at least 0 | flow | 0 violations; setup 13.46 slow, 14.99 fast; hold 0.816 slow, 0.091 fast | | |
 
 The switch resistance comes from signoff/power.toml, whose switches bench holds only the three drawn cells of the power path, at its corners tt, ss_cold and ff_hot and at ss_hot (ss, 1.62 V, 105 C, passives high), where S2 and S3 have the least gate drive for their mobility. The four switches there read 18.56, 22.60, 23.43 and 13.61 ohm. Every other row comes from signoff/leira.toml. At 1.8 V the ripple is 43.9 mV at ss_cold and 48.8 mV at ff_hot, so the ripple stretch row is met at every corner. The power-down figure holds the VIN pin and the IBIAS pin, with the sequencer's leakage from its gate netlist.
+
+The ready_stop testbench raises PUMP a fixed 20 ns after the last CLK edge, and READY's fall is counted from that edge. In the converter PUMP rises only once the rail has fallen from where the clock left it to its lower trip, so READY falls later by the time of that fall, which is longest at code 11.
 
 The two switch-voltage rows can never read below VIN, because S1 is on with VIN across its gate in every series phase and S2 and S3 have VIN from gate to source while the rail is at 0 V in wake-up. At ff_hot the bench's VIN sits at 1.97987 V at the pin, so both rows are met by about 0.1 mV, the least margin any drive to the rails can have. The wake-up row was 2.036 V before the drivers' turn-off order was mended (design review S1).
 
@@ -70,7 +72,7 @@ The drawn power path moved these rows, against the CI run of commit e3c6ebf, whe
 
 The efficiency fell by about 1.2 points. About half a point is the drivers' mended turn-off order, mostly the charge of the stack that holds G1 below VIN after each parallel phase, about one point is the drawn drivers' inner wiring, 2 to 25 fF a net where the schematic estimated 0.5 to 4 fF (note on the switch order), and the drawn stage gave back about 0.4 points, because the 60 fF estimated for each gate wire became the stage's drawn gate rails of 11 to 22 fF and the drivers' output wires of 15 to 31 fF. The ripple rose by about 2 mV, of which 1.7 mV follows from the 4.6 pF that Magic counts between CT and CB under the MIM top plates (design review P1). The efficiency stretch row (66% at tt) is missed at 64.1%, 0.12 points below the table's figure, because S2 and S4 are 144 um wide for the switch resistance at ss_hot. The converter's efficiency also leaves out the sequencer's own flip-flops, which run as d_cosim. Their clocking during bursts costs about 6.2 uA at tt, about 0.7 points more (logic_power bench, doc/notes/sequencer-power-on-clear.md).
 
-The sequencer testbench powers the real-number model up 300 times with EN tied high from set and seeded random register states, and stops the clock once with PUMP high after READY. READY then comes from the starting state for at most 8.25 clock periods against its bound of 9, is never high with the rail more than 20 mV below VREF after that, and falls 340.5 ns after the clock stops. No logic whose READY is a register can hold it low from the first instant, so a user who needs READY valid at power-up must hold EN low until VIN is up.
+The sequencer testbench powers the real-number model up 300 times with EN tied high from set and seeded random register states, and stops the clock once with PUMP high after READY. READY then comes from the starting state for at most 8.25 clock periods against its bound of 9, is never high with the rail more than 20 mV below VREF after that, and falls 340.5 ns after the clock stops. Each of these power-ups starts with VIN already within its operating range. With EN tied high and VIN ramping up slowly, READY can rise before the comparator works and stay high with the rail at 0 V for longer than the bound of 9 periods, the longer the slower the ramp (ramps of 5 us and 10 us fail it). No logic whose READY is a register can hold it low from the first instant, so a user who needs READY valid at power-up must hold EN low until VIN is up.
 
 In that CI run the whole of `.ci/run` took @@CITIME@@ s on 8 cores with the machine to itself, against a target of 30 minutes. One converter run took @@TT@@ s at tt and @@SS@@ s at ss_cold, against a target of 4 minutes, which is missed.
 
