@@ -6,7 +6,7 @@ Leira is a hard macro that makes a 0.70 V retention and idle rail at up to 1 mA 
 
 Every figure on this page names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted" means the drawn blocks simulated from their layouts (Magic, capacitance only), with every other block from its schematic with estimated wire loads. The comparator and hyst_mirror are drawn in every run on this page, and power_stage, flying_cap and drivers in the runs of commit d5806f4 and later, which the figure's run names. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low).
 
-The electrical characteristics table, the wake-up figures, the power path's conditions and the wake-up curve come from the CI run of commit @@CI@@ (`bash .ci/run` on a clean clone), the final design, with the power path drawn. Unless another figure names its run, it comes from `make datasheet-runs` at commit 9fbed97, on 2026-12-25, whose comparator, hyst_mirror and comp benches are those of the final design. Its converter figures were taken before the power path was drawn and are not quoted here. That run held comp_hyst, comp_overdrive, comp_noise and comp_loop at each corner with `signoff sim signoff/leira.toml BENCH --corner C --out build/datasheet/BENCH_C`, and then the other benches of the characteristics in one `signoff sim signoff/leira.toml comp_delay comp_icmr comp_current powerdown seq_restart converter -j 1 --out build/datasheet/characteristics`. The target now runs logic_power as well, but the logic figures below come from separate runs of that bench. `make datasheet-plots` draws the curves from those runs.
+The electrical characteristics table, the wake-up figures, the power path's conditions and the wake-up curve come from the CI run of commit 63f7d11 (`bash .ci/run` on a clean clone), the final design, with the power path drawn. Unless another figure names its run, it comes from `make datasheet-runs` at commit 9fbed97, on 2026-12-25, whose comparator, hyst_mirror and comp benches are those of the final design. Its converter figures were taken before the power path was drawn and are not quoted here. That run held comp_hyst, comp_overdrive, comp_noise and comp_loop at each corner with `signoff sim signoff/leira.toml BENCH --corner C --out build/datasheet/BENCH_C`, and then the other benches of the characteristics in one `signoff sim signoff/leira.toml comp_delay comp_icmr comp_current powerdown seq_restart converter -j 1 --out build/datasheet/characteristics`. The target now runs logic_power as well, but the logic figures below come from separate runs of that bench. `make datasheet-plots` draws the curves from those runs.
 
 † marks a figure at ff_hot. Its 1.98 V lies 30 mV past the range of 0 to 1.95 V for which the kit's device models are stated.
 
@@ -28,7 +28,7 @@ Block diagram
          EN, CLK ──► AND ─►│ BIAS_EN, CLKEN, READY     │──► READY
                    (CLKG)  └───────────────────────────┘
 
-CLK enters through a kit AND gate with EN (CLKG), so nothing toggles in power-down. The sequencer's own clock passes a kit clock-gating cell enabled by PUMP or NOT READY (a sky130_fd_sc_hd__nand2b_1), so it runs through the wake-up and during each burst, and stops while the rail is up and PUMP is low. The sequencer's outputs leave through kit buffers. In power-down the powerdown block opens the IBIAS path, pulls the mirror gates to VSS, clamps the comparator and holds all four switches off through HOLD. The input current in power-down counts the leakage of the logic, because the powerdown testbench runs the sequencer as the flow's gate netlist of kit cells (sky130_fd_sc_hd) beside the kit cells of leira_logic, with the bench clock running. It is 0.283 uA at ff_hot, the corner of its row (CI run of commit d5806f4, extracted power path), and was at most 0.26 uA over the crossings before the power path was drawn (see Corner crossings and mismatch).
+CLK enters through a kit AND gate with EN (CLKG), so nothing toggles in power-down. The sequencer's own clock passes a kit clock-gating cell enabled by PUMP or NOT READY (a sky130_fd_sc_hd__nand2b_1), so it runs through the wake-up and during each burst, and stops while the rail is up and PUMP is low. The sequencer's outputs leave through kit buffers. In power-down the powerdown block opens the IBIAS path, pulls the mirror gates to VSS, clamps the comparator and holds all four switches off through HOLD. The input current in power-down counts the leakage of the logic, because the powerdown testbench runs the sequencer as the flow's gate netlist of kit cells (sky130_fd_sc_hd) beside the kit cells of leira_logic, with the bench clock running. It is 0.287 uA at ff_hot, the corner of its row (CI run of commit 63f7d11, extracted power path), and was at most 0.26 uA over the crossings before the power path was drawn (see Corner crossings and mismatch).
 
 Ports
 =====
@@ -155,7 +155,7 @@ While EN is low the sequencer holds BIAS_EN, CLKEN and READY low, the bias is cu
 
 EN falling clears the sequencer at once and returns the macro to power-down. The counts were read from the seq_restart runs of `make datasheet-runs` (2, 32 and 3 cycles at every corner, schematic). The same testbench shows a clean restart after a short EN pulse and after EN falls during the count, and READY stays high through a two-period PUMP pulse after the rail is up.
 
-.. list-table:: Wake-up, from the converter runs of the CI run of commit @@CI@@, extracted
+.. list-table:: Wake-up, from the converter runs of the CI run of commit 63f7d11, extracted
    :header-rows: 1
 
    * - Figure
@@ -175,7 +175,7 @@ READY is a power-good. While it is high, the sequencer counts its clock edges fo
 
 The count needs the clock. If CLK stops while the rail is up, the stage stops pumping, the comparator raises PUMP and a pump timer in the logic clears READY without a clock. The timer (ready_timer) ramps a 115 fF MIM capacitor down with one hyst_mirror unit while PUMP is high and resets it within a few nanoseconds of PUMP falling, so its time-out, 285 to 347 ns over the corners, stays above the count, which remains the normal drop.
 
-.. list-table:: READY with the clock stopped, from `signoff sim signoff/leira.toml ready_stop --corner C` in the CI run of commit @@CI@@, schematic logic and timer with the extracted hyst_mirror
+.. list-table:: READY with the clock stopped, from `signoff sim signoff/leira.toml ready_stop --corner C` in the CI run of commit 63f7d11, schematic logic and timer with the extracted hyst_mirror
    :header-rows: 1
 
    * - Corner
@@ -303,7 +303,7 @@ Wake-up
 
 .. image:: img/wakeup_tt.png
 
-The first 1.5 us of the tt converter run of the CI run of commit d5806f4, extracted with the power path. EN rises at 0.1 us, PUMP rises once the bias is released, the clock is ungated 32 cycles later and the rail charges. READY follows the first fall of PUMP, and the loop then regulates with single-cycle bursts.
+The first 1.5 us of the tt converter run of the CI run of commit 63f7d11, extracted with the power path. EN rises at 0.1 us, PUMP rises once the bias is released, the clock is ungated 32 cycles later and the rail charges. READY follows the first fall of PUMP, and the loop then regulates with single-cycle bursts.
 
 Efficiency and ripple from the model
 ------------------------------------
@@ -339,7 +339,7 @@ The converter testbench runs the sequencer through d_cosim, where it draws no cu
      - 5.06
      - 7.93 †
 
-The converter's efficiency rows leave out the clocking during bursts, which costs about 0.7 points at tt and 1 mA. The converter run of the CI run of commit @@CI@@ gives 64.1% there, which already misses the specification's stretch row of 66%, and the clocking would lower it to about 63.4%. The gate netlist has no delay cells, because the kit's slow model of their long-channel pfet_01v8_hvt fails its own parameter check and leaked 4.6 uA in power-down at ss and 105 C, so the flow repairs hold with plain buffers.
+The converter's efficiency rows leave out the clocking during bursts, which costs about 0.7 points at tt and 1 mA. The converter run of the CI run of commit 63f7d11 gives 64.1% there, which already misses the specification's stretch row of 66%, and the clocking would lower it to about 63.4%. The gate netlist has no delay cells, because the kit's slow model of their long-channel pfet_01v8_hvt fails its own parameter check and leaked 4.6 uA in power-down at ss and 105 C, so the flow repairs hold with plain buffers.
 
 Comparator noise
 ================
@@ -420,7 +420,7 @@ Power path
 
 The power stage, the flying capacitor and the drivers are drawn (doc/notes/power-layout.md and doc/notes/layout.md). The four switches stand in one row with the drivers under them and the 11 by 5 array of MIM units beside them, with room left at the array's edge for the second array of a later 3:2 ratio. S1 has its own n-well on VIN, S2 its p-well on VOUT over a deep n-well, and S3 and S4 stand in p-tap rings inside an n-well guard ring on VIN, because CB falls below VSS in wake-up and injects into the substrate.
 
-.. list-table:: From the CI run of commit @@CI@@, extracted (switches bench of signoff/power.toml, converter bench of signoff/leira.toml). ss_hot is ss at 1.62 V and 105 C with passives high, which only the switches bench runs.
+.. list-table:: From the CI run of commit 63f7d11, extracted (switches bench of signoff/power.toml, converter bench of signoff/leira.toml). ss_hot is ss at 1.62 V and 105 C with passives high, which only the switches bench runs.
    :header-rows: 1
 
    * - Figure

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (D1 and D2). A review of the first landing found three more (L1 to L3), and the corner crossings, the datasheet's analyses and the logic's gate netlist found five (C1 to C5). A review of the signed-off landing found three (S1 to S3) and a later check of the datasheet against converter runs one more (S4), drawing the power path found four (P1 to P4), and its slow-and-hot corner one more (P5). Each finding below gives the failing case, its severity, the fix (or the reason for none) and the run that covers it, with what that run showed. The figures of R1 to C5 are from one run of `bash .ci/run` (`make test`, which runs `signoff run` on every configuration in signoff/) on a clean clone of commit e3c6ebf, unless the last column says otherwise. In that run the comparator and hyst_mirror were simulated from their extracted layouts and every other block from its schematic. The figures of S1 to P4 are from the CI run of commit d5806f4, in which power_stage, flying_cap and drivers are extracted as well, those of P5 from the CI run of commit @@CI@@, and the README's Results give every row's present figure.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (D1 and D2). A review of the first landing found three more (L1 to L3), and the corner crossings, the datasheet's analyses and the logic's gate netlist found five (C1 to C5). A review of the signed-off landing found three (S1 to S3) and a later check of the datasheet against converter runs one more (S4), drawing the power path found four (P1 to P4), and its slow-and-hot corner one more (P5). Each finding below gives the failing case, its severity, the fix (or the reason for none) and the run that covers it, with what that run showed. The figures of R1 to C5 are from one run of `bash .ci/run` (`make test`, which runs `signoff run` on every configuration in signoff/) on a clean clone of commit e3c6ebf, unless the last column says otherwise. In that run the comparator and hyst_mirror were simulated from their extracted layouts and every other block from its schematic. The figures of S1 to P4 are from the CI run of commit d5806f4, in which power_stage, flying_cap and drivers are extracted as well, those of P5 from the CI run of commit 63f7d11, and the README's Results give every row's present figure.
 
 .. list-table::
    :header-rows: 1

@@ -21,7 +21,7 @@ The reference manual is doc/datasheet.rst. It holds the ports, the operating con
 
 ## Results
 
-Every figure below is from one run of `bash .ci/run` (which runs `make test`) on a clean clone of commit @@CI@@, on 2026-12-26, unless its row names another run. The column Source says what was simulated. "Extracted" means that the comparator, hyst_mirror, power_stage, flying_cap and drivers were simulated from their drawn layouts (Magic extraction, capacitance only), with clock_gate, nonoverlap, powerdown and the logic from their schematics with estimated wire loads. The converter rows come from the whole macro with the sequencer in d_cosim, and the power-down row from the whole macro with the sequencer as the flow's gate netlist of kit cells. Efficiency is taken at 1.8 V at every corner, as the specification asks. The kit's models are stated for 0 to 1.95 V, so every ff_hot figure lies 30 mV past them.
+Every figure below is from one run of `bash .ci/run` (which runs `make test`) on a clean clone of commit 63f7d11, on 2026-12-26, unless its row names another run. The column Source says what was simulated. "Extracted" means that the comparator, hyst_mirror, power_stage, flying_cap and drivers were simulated from their drawn layouts (Magic extraction, capacitance only), with clock_gate, nonoverlap, powerdown and the logic from their schematics with estimated wire loads. The converter rows come from the whole macro with the sequencer in d_cosim, and the power-down row from the whole macro with the sequencer as the flow's gate netlist of kit cells. Efficiency is taken at 1.8 V at every corner, as the specification asks. The kit's models are stated for 0 to 1.95 V, so every ff_hot figure lies 30 mV past them.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The efficiency fell by about 1.2 points. About half a point is the drivers' mend
 
 The sequencer testbench powers the real-number model up 300 times with EN tied high from set and seeded random register states, and stops the clock once with PUMP high after READY. READY then comes from the starting state for at most 8.25 clock periods against its bound of 9, is never high with the rail more than 20 mV below VREF after that, and falls 340.5 ns after the clock stops. Each of these power-ups starts with VIN already within its operating range. With EN tied high and VIN ramping up slowly, READY can rise before the comparator works and stay high with the rail at 0 V for longer than the bound of 9 periods, the longer the slower the ramp (ramps of 5 us and 10 us fail it). No logic whose READY is a register can hold it low from the first instant, so a user who needs READY valid at power-up must hold EN low until VIN is up.
 
-In that CI run the whole of `.ci/run` took @@CITIME@@ s on 8 cores with the machine to itself, against a target of 30 minutes. One converter run took @@TT@@ s at tt and @@SS@@ s at ss_cold, against a target of 4 minutes, which is missed.
+In that CI run the whole of `.ci/run` took 1813 s on 8 cores with the machine to itself, 13 s over the target of 30 minutes. One converter run took 813 s at tt and 947 s at ss_cold, against a target of 4 minutes, which is missed. On the same machine a converter run at tt alone took about 710 s of CPU, and about 650 s with S2 and S4 at their former 120 um, so the machine of this run was about twice as slow as that of the earlier CI runs, which gave 340 s at tt. Both misses are listed in signoff/pending.
 
 ## Records outside CI
 
@@ -90,17 +90,17 @@ At the crossings every binding row was met, and the 12 mV upper-trip step takes 
 
 ![Converter at tt](doc/img/converter_tt.png)
 
-The plot is drawn by doc/plots/converter_waves.py, as `make plots` does, from the tt converter run of the CI run of commit d5806f4 (extracted, the power path included). EN rises at 0.1 us, the bias settles for 32 clock cycles, and the rail then charges in about 0.17 us. In regulation each burst is one clock cycle about every fourth period. The rail steps up in the series phase, rises a little more in the parallel phase, and falls at 0.5 mV/ns under the 1 mA load until the lower trip.
+The plot is drawn by doc/plots/converter_waves.py, as `make plots` does, from the tt converter run of the CI run of commit 63f7d11 (extracted, the power path included). EN rises at 0.1 us, the bias settles for 32 clock cycles, and the rail then charges in about 0.17 us. In regulation each burst is one clock cycle about every fourth period. The rail steps up in the series phase, rises a little more in the parallel phase, and falls at 0.5 mV/ns under the 1 mA load until the lower trip.
 
 | Layout | Area (um²) | Wiring (fF) | Configuration |
 |---|---|---|---|
 | comparator | 2179 | 257 | signoff/comparator.toml |
 | hyst_mirror | 1235 | 113 | signoff/comparator.toml |
-| power_stage | 3624 | @@WIRE@@ | signoff/power.toml |
+| power_stage | 3624 | 688 | signoff/power.toml |
 | flying_cap | 58059 | 5464 | signoff/power.toml |
 | drivers | 3212 | 483 | signoff/power.toml |
 
-Areas and wiring are from `signoff run` of each configuration in the CI run of commit @@CI@@ (extracted). flying_cap's wiring holds the 4.64 pF that Magic counts from CT to CB under the MIM top plates (design review P1) and 0.78 pF from its bottom plate to the substrate.
+Areas and wiring are from `signoff run` of each configuration in the CI run of commit 63f7d11 (extracted). flying_cap's wiring holds the 4.64 pF that Magic counts from CT to CB under the MIM top plates (design review P1) and 0.78 pF from its bottom plate to the substrate.
 
 ![Comparator layout](doc/img/comparator_layout.png)
 
@@ -114,7 +114,7 @@ Areas and wiring are from `signoff run` of each configuration in the CI run of c
 
 Every layout is clean in KLayout's DRC deck and Magic's full rules and matches its schematic in LVS (`signoff run signoff/comparator.toml` and `signoff run signoff/power.toml`, both SIGNOFF PASS in the same CI run). doc/notes/layout.md describes the floorplans of the comparator, hyst_mirror and drivers, and doc/notes/power-layout.md those of the power stage and the array, with the switches' wiring resistance computed by hand, since wire resistance is not simulated.
 
-Every row of the three configurations is met in that CI run, with SIGNOFF PASS on each, so signoff/pending holds no key of signoff's own. It lists the assembled macro, whose locked limits are not built yet, and under keys of the project's own the figures still short of an aim: the efficiency stretch row, the converter's run time against the plan's 4 minutes, the switches' unsimulated contact resistance, the crossings not yet rerun on the drawn power path, and the void crossing run and ripple stretch miss of the earlier crossings.
+Every row of the three configurations is met in that CI run, with SIGNOFF PASS on each, so signoff/pending holds no key of signoff's own. It lists the assembled macro, whose locked limits are not built yet, and under keys of the project's own the figures still short of an aim: the efficiency stretch row, the converter's run time against the plan's 4 minutes and the CI's against its 30 minutes, the switches' unsimulated contact resistance, the crossings not yet rerun on the drawn power path, and the void crossing run and ripple stretch miss of the earlier crossings.
 
 ## Ports
 

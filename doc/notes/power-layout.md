@@ -135,4 +135,4 @@ At the other corners the extracted power path gives, against the README's CI fig
 
 The ss_cold and ff_hot runs used the array before its port straps reached the height of its left edge. At ff_hot the ripple stretch row at 1.8 V keeps 0.9 mV of its 50 mV, and the gate-voltage row stays at VIN itself (1.9797 V against 1.98 V).
 
-In the CI run of commit @@CI@@, `signoff run signoff/power.toml` passes DRC, LVS, extraction, the planted fault and switch_resistance, with r_max_ohm of 14.68 ohm at tt (S1), 19.22 ohm at ss_cold (S3), 23.43 ohm at ss_hot (S3) and 12.72 ohm at ff_hot (S1). The stage's extracted wiring is @@WIRE@@ fF and the drivers' @@DWIRE@@ fF. The drivers' pins stand 8 to 21 um to the right of the stage's gate pins, within the 30 um that the top level's 3 fF gate hops assume.
+In the CI run of commit 63f7d11, `signoff run signoff/power.toml` passes DRC, LVS, extraction, the planted fault and switch_resistance, with r_max_ohm of 14.68 ohm at tt (S1), 19.22 ohm at ss_cold (S3), 23.43 ohm at ss_hot (S3) and 12.72 ohm at ff_hot (S1). The stage's extracted wiring is 688 fF and the drivers' 483 fF. The drivers' pins stand 8 to 21 um to the right of the stage's gate pins, within the 30 um that the top level's 3 fF gate hops assume.

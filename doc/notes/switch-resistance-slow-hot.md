@@ -10,7 +10,7 @@ S4 is widened with S2 because of the wake-up stress on S4's oxide. In the first 
 
 ## Attempts
 
-Each figure is from `signoff sim signoff/power.toml switches --corner CORNER` and `signoff sim signoff/leira.toml converter --corner CORNER` (`--at vdd=1.8` for the ripple stretch row, `--at temp=105 --at vdd=1.8` on ss_cold for the slow-and-hot crossing), with every drawn cell extracted.
+Each figure is from `signoff sim signoff/power.toml switches --corner CORNER` and `signoff sim signoff/leira.toml converter --corner CORNER` (`--at vdd=1.8` for the ripple stretch row, `--at temp=105 --at vdd=1.8` on ss_cold for the slow-and-hot crossing), with every drawn cell extracted. Before is commit 9837927 with the lock's ss_hot corner, the second attempt is commit e8f2e1c, and the first attempt, S2 alone widened, was not committed.
 
 | Figure | Before | S2 of 144 um | S2 and S4 of 144 um |
 |---|---|---|---|
