@@ -74,7 +74,7 @@ The efficiency fell by about 1.2 points. About half a point is the drivers' mend
 
 The sequencer testbench powers the real-number model up 300 times with EN tied high from set and seeded random register states, and stops the clock once with PUMP high after READY. READY then comes from the starting state for at most 8.25 clock periods against its bound of 9, is never high with the rail more than 20 mV below VREF after that, and falls 340.5 ns after the clock stops. Each of these power-ups starts with VIN already within its operating range. With EN tied high and VIN ramping up slowly, READY can rise before the comparator works and stay high with the rail at 0 V for longer than the bound of 9 periods, the longer the slower the ramp (ramps of 5 us and 10 us fail it). No logic whose READY is a register can hold it low from the first instant, so a user who needs READY valid at power-up must hold EN low until VIN is up.
 
-In that CI run the whole of `.ci/run` took 1813 s on 8 cores with the machine to itself, 13 s over the target of 30 minutes. One converter run took 813 s at tt and 947 s at ss_cold, against a target of 4 minutes, which is missed. On the same machine a converter run at tt alone took about 710 s of CPU, and about 650 s with S2 and S4 at their former 120 um, so the machine of this run was about twice as slow as that of the earlier CI runs, which gave 340 s at tt. Both misses are listed in signoff/pending.
+In that CI run the whole of `.ci/run` took 1813 s on 8 cores with the machine to itself, 13 s over the target of 30 minutes. One converter run took 813 s at tt and 947 s at ss_cold, against a target of 4 minutes, which is missed. On the same machine a converter run at tt alone (`signoff sim signoff/leira.toml converter --corner tt`, nothing else running) took about 710 s of CPU at commit 63f7d11, and about 650 s at commit 9837927 with S2 and S4 at their former 120 um, so the machine of this run was about twice as slow as that of the earlier CI runs, which gave 340 s at tt. Both misses are listed in signoff/pending.
 
 ## Records outside CI
 

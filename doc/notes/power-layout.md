@@ -52,7 +52,7 @@ All figures are in ohm. The channel resistances are the extracted switches bench
 
 ### Strap current density
 
-The converter bench prints 58.2 mA at the VIN pin at its peak in wake-up at ff_hot and 26.8 mA in regulation, with an average of about 0.5 mA from VIN and 1 mA into VOUT. The kit's current-density rules (sky130_fd_sc_hd technology LEF, nominal corner, Tj = 90 C) give no peak limit, so the peak is held to the RMS limit, which bounds it from above.
+In the CI run of commit 63f7d11 the converter bench prints 58.2 mA at the VIN pin at its peak in wake-up at ff_hot and 26.8 mA in regulation, with an average of about 0.5 mA from VIN and 1 mA into VOUT. The kit's current-density rules (sky130_fd_sc_hd technology LEF, nominal corner, Tj = 90 C) give no peak limit, so the peak is held to the RMS limit, which bounds it from above.
 
 | Strap | Layer | Narrowest width (um) | 58.2 mA peak (mA/um) | RMS limit (mA/um) | 1 mA average (mA/um) | Average limit (mA/um) |
 |---|---|---|---|---|---|---|
@@ -100,7 +100,7 @@ The switches bench (benches/switches.sp) holds the drivers, the stage and the ar
 | ff_hot | extracted | 12.72 | 8.52 | 7.14 | 6.57 | 12.72 |
 | ff_hot | schematic | 12.68 | 8.50 | 7.14 | 6.55 | 12.68 |
 
-Resistances in ohm against the row's 25 ohm, from `signoff sim signoff/power.toml switches --corner X`, with `--schematic` for the schematic rows. "Extracted" is power_stage, flying_cap and drivers from their layouts. ss_hot is ss at 1.62 V and 105 C with passives high, where S2 and S3 have the least gate drive for their mobility. S2 and S4 have 144 um each (note on the switch resistance at slow, hot and low supply). The extracted figures are up to 2% higher.
+Resistances in ohm against the row's 25 ohm, from `signoff sim signoff/power.toml switches --corner X` at commit e8f2e1c, with `--schematic` for the schematic rows. The extracted rows equal those of the CI run of commit 63f7d11. "Extracted" is power_stage, flying_cap and drivers from their layouts. ss_hot is ss at 1.62 V and 105 C with passives high, where S2 and S3 have the least gate drive for their mobility. S2 and S4 have 144 um each (note on the switch resistance at slow, hot and low supply). The extracted figures are up to 2% higher.
 
 The two tables below compare the stage and array from schematics with their first drawing, with 120 um for S2 and S4 and the drivers still from their schematic.
 
